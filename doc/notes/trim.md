@@ -17,9 +17,54 @@ completes at every corner, and the divider itself was left unchanged.
 ## Fixed tap below its planned ratio
 
 The static code sweep at tt (schematic, nominal devices, 1 mA, busy low) reads the fixed tap at
-0.4969 of vout, where the plan puts it at 0.4990. Its trip is then near 1.2075 V, and code 17 is
-the highest code whose fixed tap lies below vref (0.15 mV below), while the controller's search in
-the startup run ends at code 16 (vout 1.2021 V, 0.18% from 1.2 V). The own row code_static misses.
-Cause not yet settled: the bars of the upper run are sized from a linear fit of rppd resistance to
-length, which the divider's ratio depends on; the search may also read before the trial code has
-settled. Not fixed in this first cut; the row is pending.
+0.4969 of vout, where the plan puts it at 0.4990. Code 17 is then the highest code whose fixed tap
+lies below vref (0.15 mV below), while the controller's search in the startup run ends at code 16,
+so the own row code_static misses.
+
+The divider is not the cause. The upper and lower runs are identical bars of 23.3 units, so the
+fixed tap's ratio is (R + 33 u) / (2 R + 68 u) for a run of resistance R and a unit u. An error of
+one unit in R moves it by 2e-6, and the end and contact resistance of the bars cancel from it to
+first order. The divider alone at its operating point (1.2 V forced, scratch deck without the
+configuration's node shunts) gives 0.499000 at tt, 0.499002 at slow_cold and 0.499001 at fast_hot.
+The new bench `divider` (row fix_ratio) reads the fixed tap with its real neighbours at the
+operating point: the trim mux at code 16, the comparator with its tail at VIN and the search sink off.
+
+| Run, schematic, nominal devices | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| `divider@CORNER`, fixed tap ratio | 0.49898 | 0.49898 | 0.49898 |
+| `divider@CORNER`, fix_error_pct | -0.0044% | -0.0043% | -0.0038% |
+
+The small offset from 0.4990 comes from the configuration's 1 TOhm node shunts (rshunt). The same
+deck without them reads -0.0001% at tt.
+
+The cause is the sweep's timing. Each code is loaded by a 0.5 us busy pulse and read 3.5 to
+4.5 us after busy falls. The sink and the preamp's tail switch with load, vout swings from
+1.37 V to 1.12 V and back within about 5 us, and the fixed tap follows vout through its 150 kOhm
+and 2 pF. In a scratch run with one such pulse at tt the ratio was 0.4981 at 4.5 us after busy
+fell and 0.4990 at 5.5 us. A scratch copy of the sweep deck with 12 us a code, read over the last
+microsecond, reads the fixed tap at 0.49898 on every code and gives static code 16, with vout at
+1.1995 V on code 16 (1.2023 V in the 6 us sweep, run `code_sweep@tt`, 1 min 11 s).
+
+Fix: the sweep deck must read each code after vout has settled from its load pulse, for example
+with a slot of 12 us. That change to benches/code_sweep.sp is not made yet, so code_static stays
+pending.
+
+## A string of 1000 units
+
+We also tried the whole string as 1000 identical units (w = 1 um, l = 2.06 um, 599 Ohm at tt), so
+that every ratio is a count of units. Without the node shunts the fixed tap then reads 0.4989996 at
+every corner. In the signoff runs, however, the configuration's 1 TOhm rshunt on each of the
+string's nodes (the units' and the model's own) loads the string along its length, and the taps
+read about 0.023% low. The runs also took about 2.5 times as long. All runs below are at tt with
+nominal devices, on the schematic, on a machine shared with other runs.
+
+| Run | Bars and ladder | 1000 units |
+|---|---|---|
+| `code_sweep@tt`, wall and CPU time | 1 min 11 s, 72 s | 3 min 1 s, 180 s |
+| `code_sweep@tt`, static code | 17 | 17 |
+| `startup@tt` (two runs in parallel), wall and CPU time | 1 min 21 s, 155 s | 3 min 14 s, 372 s |
+| `startup@tt`, trim_error_pct at 1 mA | 0.177% | 0.203% (row trim_half_step missed) |
+| `divider@tt`, fix_error_pct | -0.0044% | -0.023% |
+| `psrr@tt`, psrr_10k_db | 54.06 dB | stops on benches/nodeset.inc, which names the bars' nodes |
+
+We kept the bars and the 68-unit ladder, which holds every code tap and the fixed tap.
