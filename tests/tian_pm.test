@@ -182,6 +182,70 @@ test no_crossing {a loop gain below 0 dB everywhere fails} -body {
     list $status [string match "*never crosses 0 dB*" $output] [figure $output pm_deg]
 } -result {1 1 {}}
 
+# NGSPICE RUN
+# The case deck holds an ideal two-pole loop behind a driver of 10 kOhm into
+# 10 kOhm, so a margin from the voltage run alone, or with i(vinject) of the
+# wrong sign, lands far from the closed form.
+set case_deck [file normalize [file join [file dirname [info script]] cases tian_two_pole.sp]]
+set loop_deck [file normalize [file join [file dirname [info script]] .. benches loop.sp]]
+
+proc break_lines {path} {
+    set channel [open $path r]
+    set lines {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^(vinject|vbuffer|iinject|alter|ac |wrdata|set wr_)} $line]} {
+            lappend lines [string trim $line]
+        }
+    }
+    close $channel
+    return $lines
+}
+
+proc two_pole_closed_form {a0 f1 f2} {
+    set a [expr {1.0 / ($f1 * $f1 * $f2 * $f2)}]
+    set b [expr {1.0 / ($f1 * $f1) + 1.0 / ($f2 * $f2)}]
+    set c [expr {1.0 - $a0 * $a0}]
+    set ugf [expr {sqrt((-$b + sqrt($b * $b - 4.0 * $a * $c)) / (2.0 * $a))}]
+    set margin [expr {180.0 - (atan($ugf / $f1) + atan($ugf / $f2)) * 180.0 / $::pi}]
+    list $ugf $margin
+}
+
+test ngspice_break_as_loop_bench {the case deck breaks its loop and writes its runs as the loop bench does} -body {
+    set bench [break_lines $loop_deck]
+    list [expr {[llength $bench] >= 9}] [expr {$bench eq [break_lines $case_deck]}]
+} -result {1 1}
+
+test ngspice_two_pole {a two-pole loop run through ngspice gives its closed-form margin} -body {
+    set ngspice [auto_execok ngspice]
+    if {$ngspice eq ""} {
+        error "ngspice is not on the PATH"
+    }
+    set folder [file join $root ngspice_two_pole]
+    file delete -force $folder
+    file mkdir $folder
+    file copy $case_deck [file join $folder two_pole.sp]
+    set here [pwd]
+    cd $folder
+    set run_status [catch {exec {*}$ngspice -b two_pole.sp 2>@1} log]
+    cd $here
+    if {$run_status} {
+        error "ngspice failed: $log"
+    }
+
+    lassign [run_script $folder] status output
+
+    # poles of the case deck's R and C
+    set f1 [expr {1.0 / (2.0 * $pi * 100e3 * 1.6e-9)}]
+    set f2 [expr {1.0 / (2.0 * $pi * 10e3 * 16e-12)}]
+    lassign [two_pole_closed_form 1000.0 $f1 $f2] ugf margin
+    set pm [figure $output pm_deg]
+    set measured_ugf [figure $output ugf_hz]
+    if {$pm eq {} || $measured_ugf eq {}} {
+        error "no margin from tian_pm: $output"
+    }
+    list $status [expr {abs($pm - $margin) < 0.2}] [expr {abs($measured_ugf / $ugf - 1.0) < 0.01}]
+} -result {0 1 1}
+
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
 cleanupTests
