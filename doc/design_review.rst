@@ -99,3 +99,24 @@ specification, the architecture and the locked rows. A second review of the plan
      - The gate pull-up is driven by ready, which is low by default while VIN ramps.
      - Bench ``vin_ramp`` with a 1 us ramp (row ``ramp_peak``). The gate is held, but vout
        still peaks at 1.49 V at tt from the amplifier's start-up overshoot; the row is pending.
+   * - R6
+     - The static code sweep reads the fixed tap at 0.4969 of vout against the planned 0.4990,
+       so it gives code 17 where the controller lands on 16.
+     - serious
+     - None in the divider. Its upper and lower runs are identical bars, so the fixed tap is set
+       by counts to 2e-6 for each unit of bar error. The sweep reads each code 3.5 us after its
+       load pulse, while vout and the fixed tap still settle. A string of 1000 equal units was
+       tried and not kept, because it took 2.5 times the CPU time and the node shunts read its
+       taps 0.023% low.
+     - Bench ``divider`` at every corner with the trim mux, comparator and sink as neighbours
+       (row ``fix_ratio``, -0.0044% at tt). A scratch copy of the sweep with 12 us a code reads
+       0.49898 and gives code 16. ``code_static`` stays pending until the sweep deck reads later.
+   * - R9
+     - The phase-margin script was tested only on responses that its test computes, so the sign
+       of i(vinject) in a real ngspice run was never checked.
+     - serious
+     - A known-answer case run through ngspice: an ideal two-pole loop broken with the loop
+       bench's injection sources and wrdata lines.
+     - ``make unit``: test ``ngspice_two_pole`` reads 51.90 degrees at 782 kHz against the closed
+       form, within 0.2 degrees and 1%, and fails when ngspice is missing. Test
+       ``ngspice_break_as_loop_bench`` keeps the case deck's break equal to the loop bench's.
