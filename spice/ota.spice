@@ -49,14 +49,14 @@ x2b fr ref sf sf sg13_hv_pmos w=8u l=2u ng=1
 * The difference of the a-halves flows through rboost_a and rboost_b and lifts one mirror gate while it drops the other.
 x3a da g sa vss sg13_hv_nmos w=5u l=0.5u ng=1 ; weak inversion, so a small gate lift gives a large current
 x4a db g sb vss sg13_hv_nmos w=5u l=0.5u ng=1
-xrboost_a da g vss rppd w=0.5u l=588u b=0 ; 300 kOhm
-xrboost_b db g vss rppd w=0.5u l=588u b=0
-xrdeg_a sa vss vss rppd w=0.5u l=117u b=0 ; 60 kOhm, matches Rn at a third of the current
+xrboost_a da g vss rppd w=0.5u l=294u b=0 ; 150 kOhm, higher lifts the main-path gain above the Ft&Fc path
+xrboost_b db g vss rppd w=0.5u l=294u b=0
+xrdeg_a sa vss vss rppd w=0.5u l=117u b=0 ; 60 kOhm, 30 mV at 0.5 uA against the mirror's offset
 xrdeg_b sb vss vss rppd w=0.5u l=117u b=0
-xmyn fr da nr vss sg13_hv_nmos w=15u l=0.5u ng=3 ; 1.5 uA, K = 3, short for a fast gate node
-x4b fl db nl vss sg13_hv_nmos w=15u l=0.5u ng=3
-xrn nr vss vss rppd w=0.5u l=39u b=0 ; 20 kOhm
-xrn_l nl vss vss rppd w=0.5u l=39u b=0
+xmyn fr da nr vss sg13_hv_nmos w=30u l=0.5u ng=6 ; 3 uA, K = 6, short for a fast gate node
+x4b fl db nl vss sg13_hv_nmos w=30u l=0.5u ng=6
+xrn nr vss vss rppd w=0.5u l=13.6u b=0 ; 7 kOhm, C1 R = 0.28 us
+xrn_l nl vss vss rppd w=0.5u l=13.6u b=0
 
 * CASCODES
 xcn_l dl nc fl vss sg13_hv_nmos w=60u l=0.5u ng=6 ; passes the boosted current
@@ -64,13 +64,18 @@ xcn_r out nc fr vss sg13_hv_nmos w=60u l=0.5u ng=6
 xcp_l dl pc pl pl sg13_hv_pmos w=60u l=0.5u ng=6
 
 * LOADS
-x5 pl dl psl vin sg13_hv_pmos w=20u l=0.5u ng=2 ; 1 uA
-xmyp out dl ps vin sg13_hv_pmos w=20u l=0.5u ng=2 ; no cascode, so out reaches VIN
-xrp vin ps vss rppd w=0.5u l=39u b=0 ; 20 kOhm
-xrp_l vin psl vss rppd w=0.5u l=39u b=0
+x5 pl dl psl vin sg13_hv_pmos w=40u l=0.5u ng=4 ; 3 uA
+xmyp out dl ps vin sg13_hv_pmos w=40u l=0.5u ng=4 ; no cascode, so out reaches VIN
+xrp vin ps vss rppd w=0.5u l=5.8u b=0 ; 3 kOhm, kept low because C2 brings VIN ripple in here
+xrp_l vin psl vss rppd w=0.5u l=5.8u b=0
 
 * FT&FC COUPLING
-xc1 vout nr cap_cmim w=82u l=82u ; 10 pF
-xc2 vout ps cap_cmim w=82u l=82u ; 10 pF
+xc1 vout nr cap_cmim w=164u l=164u ; 40 pF
+xc2 vout ps cap_cmim w=164u l=164u ; 40 pF
+
+* GATE LOAD
+* Lowers the gate node's impedance above 3.5 kHz, so its pole stays above the crossover with a large board capacitor, while the DC gain is kept.
+xrload gload out vss rhigh w=0.5u l=169u b=0 ; 0.5 MOhm
+xcload vin gload cap_cmim w=246u l=246u ; 90 pF, the zero sits below the 2.7 kHz crossover at 10 uA and 1 uF
 
 .ends
