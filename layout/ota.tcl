@@ -1,8 +1,8 @@
 # Draws the error amplifier (subcircuit ota of spice/ota.spice) with the kit's Magic device generators.
 
 # SIZES
-# From spice/ota.spice. MOS: type {d g s b} {w l ng}, w the total of all fingers. Resistors: type {a b bulk} {w l},
-# drawn as an even number of equal segments in series. MIM: {top bottom} {w l}, drawn
+# From spice/ota.spice. MOS: type {d g s b} {w l ng}, w the total of all fingers. Resistors: type {a b bulk} {w l n},
+# drawn as n equal segments in series. MIM: {top bottom} {w l}, drawn
 # as columns of equal square units below the 5625 um2 limit of one MIM.
 set mos {
     xinv_p   pmos {en_n en vin vin}   {1 0.5 1}
@@ -51,10 +51,10 @@ set resistors {
     xrboost_b rppd  {db g vss}    {0.5 294 6}
     xrdeg_a   rppd  {sa vss vss}  {0.5 117 4}
     xrdeg_b   rppd  {sb vss vss}  {0.5 117 4}
-    xrn       rppd  {nr vss vss}  {0.5 13.6 2}
-    xrn_l     rppd  {nl vss vss}  {0.5 13.6 2}
-    xrp       rppd  {vin ps vss}  {0.5 5.8 2}
-    xrp_l     rppd  {vin psl vss} {0.5 5.8 2}
+    xrn       rppd  {nr vss vss}  {0.5 13.6 1}
+    xrn_l     rppd  {nl vss vss}  {0.5 13.6 1}
+    xrp       rppd  {vin ps vss}  {0.5 5.8 1}
+    xrp_l     rppd  {vin psl vss} {0.5 5.8 1}
     xrload    rhigh {gload out vss} {0.5 169 4}
 }
 set capacitors {
@@ -74,7 +74,7 @@ set rows {
     {dp:xpb xload_r xload_f xpb xnc_src xpb xload_f xload_r dp:xpb | xpc
      | xinv_p xoff_pb xoff_pc xoff_dl xoff_yr xoff_yf}
     {dp:x1a x1a x2a x1b x2b xs13r xs13f xs13f xs13r x2b x1b x2a x1a dp:x1a}
-    {dn:xcg_r xcg_r xcg_f xcg_f xcg_r dn:xcg_r | dn:x3a x3a x4a x4a x3a dn:x3a
+    {dn:xcg_r xcg_r xcg_f xcg_f xcg_r dn:xcg_r | dn:x3a x3a x4a dn:x3a
      | dn:xmyn xmyn x4b x4b xmyn dn:xmyn}
     {dn:xcn_l xcn_l xcn_r xcn_r xcn_l dn:xcn_l}
     {dp:xf_r xf_r xf_f xf_f xf_r dp:xf_r | dp:x5 x5 xmyp xmyp x5 dp:x5 | xcp_l}
@@ -150,8 +150,18 @@ proc row_nets {row side} {
             } else {
                 lappend nets $d $s $b
             }
-        } elseif {$side eq "down"} {
-            lappend nets {*}[lindex [dict get $resistors $token] 1]
+        } else {
+            lassign [dict get $resistors $token] type ends size
+            lassign $ends a z bulk
+            set odd [expr {[lindex $size 2] % 2}]
+            if {$side eq "down"} {
+                lappend nets $a $bulk
+                if {!$odd} {
+                    lappend nets $z
+                }
+            } elseif {$odd} {
+                lappend nets $z
+            }
         }
     }
     return [lsort -unique $nets]
@@ -302,14 +312,28 @@ foreach row $rows {
                 lassign [label_at $instance ${end}_[expr {$i + 1}]] x2 y2
                 rect metal1 $x1 [expr {$y1 - 0.15}] $x2 [expr {$y1 + 0.15}]
             }
-            foreach {head net} [list R2_0 $net_a R2_[expr {$segments - 1}] $net_z] {
+            # An odd chain ends at the top and leaves upward
+            set last [expr {$segments - 1}]
+            set last_head [expr {$segments % 2 ? "R1_$last" : "R2_$last"}]
+            set first_head R2_0
+            if {$segments == 1} {
+                # A single resistor's heads carry no index
+                lassign {R2 R1} first_head last_head
+            }
+            foreach {head net} [list $first_head $net_a $last_head $net_z] {
+                set side [expr {[string match R1* $head] ? "up" : "down"}]
+                set end [expr {$side eq "up" ? 0.1 : -0.1}]
                 lassign [label_at $instance $head] hx hy
                 rect metal1 [expr {$hx - 0.2}] [expr {$hy - 0.2}] [expr {$hx + 0.2}] [expr {$hy + 0.2}]
                 via via1 $hx $hy $stub $stub
-                rect metal2 [expr {$hx - $stub / 2}] [expr {$hy - 0.1}] [expr {$hx + $stub / 2}] [expr {$hy + 0.15}]
-                terminal $net down $hx $hy
+                rect metal2 [expr {$hx - $stub / 2}] [expr {$hy + $end}] [expr {$hx + $stub / 2}] [expr {$hy - $end * 1.5}]
+                terminal $net $side $hx $hy
             }
+            # With an odd count a head sits on the centre line, under the ring's label
             lassign [label_at $instance B] bx by
+            if {$segments % 2} {
+                set bx [expr {$bx + 0.6}]
+            }
             ring_tap $bx $by
             terminal $net_b down $bx $by
         }
