@@ -1,9 +1,8 @@
-# Draws the error amplifier (subcircuit ota of spice/ota.spice) with the kit's Magic device generators.
-
 # SIZES
-# From spice/ota.spice. MOS: type {d g s b} {w l ng}, w the total of all fingers. Resistors: type {a b bulk} {w l n},
-# drawn as n equal segments in series. MIM: {top bottom} {w l}, drawn
-# as columns of equal square units below the 5625 um2 limit of one MIM.
+# From spice/ota.spice. MOS: type, {d g s b}, {w l ng} with w over all fingers.
+# Resistors: type, {end end bulk}, {w l n}, drawn as n equal segments in series.
+# MIM: {top bottom}, {w l columns rows}, drawn as that grid of equal square units,
+# since one MIM may not exceed 5625 um2.
 set mos {
     xinv_p   pmos {en_n en vin vin}   {1 0.5 1}
     xinv_n   nmos {en_n en vss vss}   {1 0.5 1}
@@ -172,8 +171,8 @@ proc via {layer x y {width 0.2} {height 0.4}} {
         [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
 }
 
-# Via from a guard ring's Metal1 to a Metal2 stub. The ring is narrower than a via with its
-# enclosure, so a Metal1 pad is added below the ring line and not above it, toward the device.
+# Via from a guard ring's Metal1 to a Metal2 stub. The ring line is narrower than a via with its
+# enclosure, so a Metal1 pad grows mostly outward and keeps 0.18 um from the bottom gate contact.
 proc ring_tap {x y} {
     global stub
     rect metal1 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.105}]

@@ -10,8 +10,10 @@
 # For each corner and load it runs benches/settle.sp (a start-up transient)
 # with the kit's models in build/nodeset/CORNER_LOAD and reads the last point
 # of the ASCII raw file. Circuit nodes under xdut. are kept; the internal nodes of
-# the kit's compact models (names with #) are left out. Any missing file,
-# failed run or unread line stops the script with an error.
+# the kit's compact models (names with #) are left out, and so are the nodes inside
+# the kit devices of the drawn amplifier (xdut.xota.X.N), which its extracted
+# netlist does not have. Any missing file, failed run or unread line stops the
+# script with an error.
 
 proc fail {msg} { puts stderr "gen_nodeset: $msg"; exit 1 }
 
@@ -62,6 +64,7 @@ proc last_point {raw} {
         if {$kind ne "voltage"} continue
         if {![regexp {^v\((.*)\)$} $name -> node]} continue
         if {[string first "#" $node] >= 0} continue
+        if {[string match "xdut.xota.*.*" $node]} continue
         if {![string match "xdut.*" $node] && $node ni {gate vout}} continue
         if {![string is double -strict $value]} { fail "value of $node in $raw is not a number: $value" }
         dict set point $node $value

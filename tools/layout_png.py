@@ -1,5 +1,3 @@
-"""Renders a GDS to a PNG with the kit's layer colours."""
-
 import os
 import sys
 

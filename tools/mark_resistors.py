@@ -1,5 +1,3 @@
-"""Adds the EXTBlock and rhigh nSD layers that Magic leaves out of poly resistors."""
-
 import sys
 
 import klayout.db as db

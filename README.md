@@ -39,15 +39,17 @@ StrongARM comparator, which sees a fixed tap against the 0.6 V reference, flips.
 ## Status
 
 This is the first cut: every block of the plan is a hand-sized transistor netlist on the kit's
-sg13g2 devices, and the trim controller runs inside ngspice through d_cosim. Nothing is drawn yet,
-so every figure below comes from the schematic (with the kit's junction areas and estimated wire
-loads). The real-number model, the controller's own bench, reset test and flow, the drawn amplifier,
-its extraction, our rule script for LU.b and wide metal, and the datasheet are not built yet; they,
-and every row not met, are listed in signoff/pending.
+sg13g2 devices, and the trim controller runs inside ngspice through d_cosim. The error amplifier is
+also drawn (layout/ota.tcl, built by `make layout`); it passes the kit's DRC deck and LVS, and the
+benches that hold it now simulate its extracted layout (doc/notes/layout.md). The figures below were
+taken before it was drawn and come from the schematic (with the kit's junction areas and estimated
+wire loads). The real-number model, the controller's own bench, reset test and flow, our rule script
+for LU.b and wide metal, and the datasheet are not built yet; they, and every row not met, are
+listed in signoff/pending.
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), worst case over the row's corners
+All figures are from the schematic (the amplifier was not drawn yet), worst case over the row's corners
 and mismatch samples. Run A is `signoff run signoff/ambro.toml` on this design, 44 min 28 s on
 8 cores; run B is `signoff sim signoff/ambro.toml code_sweep --corner tt` after the code-sweep deck
 was mended (run A's code sweep stopped early, see doc/notes/benches.md). CI repeats both in its
