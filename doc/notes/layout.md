@@ -79,9 +79,9 @@ by the rings. The quad needs separate wells anyway, since x1a and x1b sit on sr 
 ## Wells and ties
 
 Each NMOS unit and each resistor sits in a p+ ring tied to vss. Every N+ area outside NWell lies
-within 2 um of a contacted p+ tie (checked on the built GDS by growing the ties), well inside 20 um. Each PMOS unit has its own NWell with
-an n+ ring tied to its bulk: VIN for most, sr for x1a, x1b and xs13r, sf for x2a, x2b and xs13f, and
-pl for xcp_l.
+within 2 um of a contacted p+ tie, well inside 20 um, as found on the built GDS by growing the ties.
+Each PMOS unit has its own NWell with an n+ ring tied to its bulk: VIN for most, sr for x1a, x1b and
+xs13r, sf for x2a, x2b and xs13f, and pl for xcp_l.
 
 ## Verification
 
@@ -103,11 +103,11 @@ schematic (`--schematic`):
 | undershoot_mv | 152.4 | 137.3 |
 | overshoot_mv | 204.5 | 191.9 |
 
-The extracted amplifier is slower on both edges. Its wiring capacitance is largest on the bottom
-plates: 414 fF on nr and 419 fF on ps, against 152 fF on out. The schematic puts the MIM top plates
-of C1 and C2 on vout, so their bottom plates and the 30 um wide Metal5 under them load the source
-nodes of xmyn and xmyp. Reversing both capacitors in spice/ota.spice would move that load onto vout,
-where 100 pF already sits. That is a change of the schematic and has not been tried.
+The extracted amplifier is slower on both edges. Among its inner nodes the extraction adds the most
+capacitance to the MIM bottom plates: 809 fF on gload, 414 fF on nr and 419 fF on ps, against
+152 fF on out. The schematic puts the top plates of C1 and C2 on vout, so their Metal5 bottom plates
+load the sources of xmyn and xmyp. Reversing both capacitors in spice/ota.spice would move that load
+onto vout, where 100 pF already sits. That is a change of the schematic and has not been tried.
 
 ## Open points
 
@@ -115,5 +115,5 @@ where 100 pF already sits. That is a change of the schematic and has not been tr
   In a copy of the ota_dc deck at tt (schematic) that also printed the drops across rp_l and rp,
   the output branches x5 and xmyp carried 2.3 and 2.4 uA, about half of the 9.40 uA.
 - Antenna rules and the density of a finished tile are not run on the block.
-- The MIM arrays take most of the area; a denser arrangement, with the capacitors over the rows,
-  is left for a later cut.
+- The MIM arrays set the size of the block. A denser arrangement, with the capacitors over the
+  rows, is left for a later cut.
