@@ -27,3 +27,14 @@ still printed figures from measures past the end of the run (static code 4, 27 s
 the bits are pulse sources with 5 ns edges, and the deck prints nothing unless the transient reached
 its end. The sweep at tt now runs to the end (3 min 41 s): vout rises at every code, by 0.40% a
 code on average.
+
+## Guesses for nodes inside the drawn amplifier's devices
+
+With the amplifier's layout key in signoff/ambro.toml, the load-step run stopped at the netlist with
+".nodeset syntax error" on v(xdut.xota.xc1.1) and v(xdut.xota.xrboost_a.dt). Those nodes lie inside
+the kit's cap_cmim and rppd subcircuits, and the extracted amplifier has none of them. Fix:
+tools/gen_nodeset.tcl leaves out every node below a device of xdut.xota, which drops 12 guesses.
+They were taken out of the committed benches/nodeset.inc by the same rule, without new settle runs,
+because `make nodeset` on the same commit moved other guesses as well (xdut.above at slow_cold and
+10 uA from 4.9e-9 V to 2.5 V, guess_vout at tt and 20 mA from 1.1714 V to 1.1601 V). Why the settle
+runs no longer repeat has not been looked into.
