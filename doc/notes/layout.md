@@ -109,6 +109,16 @@ capacitance to the MIM bottom plates: 809 fF on gload, 414 fF on nr and 419 fF o
 load the sources of xmyn and xmyp. Reversing both capacitors in spice/ota.spice would move that load
 onto vout, where 100 pF already sits. That is a change of the schematic and has not been tried.
 
+## Regulator rows with the extracted amplifier
+
+`signoff run signoff/ambro.toml` on this layout, with the amplifier's layout key set, took 82 min on
+two cores. Against the open items it started from, undershoot (180.4 mV worst, at fast_hot) and
+noload_trim_error now pass and their pending rows are gone. New misses are code_nominal,
+code_static, trim_half_step, trim_error, vout_noload, trim_kept and ramp_trim_error. Where these
+were run again on the schematic with `signoff sim --schematic` (startup, iq and trim_hold at one
+corner each), they miss there as well: code 20, trim_half_step 0.212%, vout_noload 1.586% and
+trim_kept 0. The layout is not their cause, and their figures are in signoff/pending.
+
 ## Open points
 
 - The amplifier draws more than its 8 uA budget on the schematic too, so the ota_iq row is pending.
