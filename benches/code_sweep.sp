@@ -8,9 +8,10 @@ vref ref_src 0 {vref}
 rref ref_src vref 10k
 
 * CODE SEQUENCE
-* Code k is applied from 20 us + k * 6 us, loaded by a 0.5 us busy pulse one
-* microsecond later, and read over the last microsecond with busy low.
-.param start=20u slot=6u
+* Code k is applied from 20 us + k * 12 us, loaded by a 0.5 us busy pulse one
+* microsecond later, and read over the last microsecond with busy low. vout
+* needs some 10 us to settle after the pulse, so a slot is 12 us.
+.param start=20u slot=12u
 * Bit i is a square wave of period 2^(i+1) slots that first rises at start +
 * 2^i slots, so the slot number counts up in binary; 5 ns edges.
 vcode0 code0_src 0 pulse(0 {vclk} {start + 1 * slot} 5n 5n {1 * slot - 5n} {2 * slot})
@@ -41,11 +42,11 @@ cload vout 0 100p
 
 .control
 save v(vout) v(xdut.fix) v(vref) v(xdut.load)
-tran 5n 212u 0 50n
+tran 5n 404u 0 50n
 
 * A run that stopped early reads no code.
 let end_at = time[length(time) - 1]
-if end_at < 211.9u
+if end_at < 403.9u
   echo "code_sweep: the transient stopped at $&end_at s"
   quit 1
 end
@@ -55,7 +56,7 @@ let margin = vector(32)
 let vout_code = vector(32)
 let code = 0
 while code < 32
-  let read_from = 20u + code * 6u + 5u
+  let read_from = 20u + code * 12u + 11u
   let read_to = read_from + 1u
   let fix_v = 1e9
   meas tran fix_v avg v(xdut.fix) from=$&read_from to=$&read_to

@@ -8,7 +8,10 @@ ven en_src 0 pwl(0 0 1u 0 1.1u {vdd})
 ren en_src en 1k
 vref ref_src 0 {vref}
 rref ref_src vref 10k
-vclk clk_src 0 pulse(0 {vclk} 0 2n 2n 248n 500n)
+* The clock starts 100 ns in. An edge in the first nanoseconds, followed by a
+* step that the solver rejects, sets the time behind the Icarus co-simulation,
+* which then stops with "time reversal".
+vclk clk_src 0 pulse(0 {vclk} 100n 2n 2n 248n 500n)
 rslow slow_trim 0 10k
 
 * CLOCK STOPPED AFTER DONE

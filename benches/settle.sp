@@ -29,9 +29,11 @@ con_chip vout 0 100p
 
 .control
 set filetype=ascii
-* Output only at each 10 ns; the solver still takes its own steps.
+* Output only at each 10 ns; the solver still takes its own steps, at most
+* 5 ns, without which fast_hot at 20 mA stops with "timestep too small" when
+* ready releases the gate.
 option interp
-tran 10n 25u
+tran 10n 25u 0 5n
 write settle.raw
 .endc
 

@@ -9,7 +9,10 @@ vvin vin 0 pwl(0 0 {ramp} {vdd})
 ren vin en 1k
 vref ref_src 0 {vref}
 rref ref_src vref 10k
-vclk clk_src 0 pulse(0 {vclk} 0 2n 2n 248n 500n)
+* The clock starts 100 ns in. An edge in the first nanoseconds, followed by a
+* step that the solver rejects, sets the time behind the Icarus co-simulation,
+* which then stops with "time reversal".
+vclk clk_src 0 pulse(0 {vclk} 100n 2n 2n 248n 500n)
 rclk clk_src clk 1k
 rslow slow_trim 0 10k
 
@@ -34,12 +37,14 @@ ccode4 trim_code4 0 20f
 .control
 save v(vout) v(vin) v(trim_done) v(xdut.rst_n)
 
-* RUN TO DONE, THEN 5 US MORE
+* RUN TO DONE, THEN 15 US MORE
+* The last trial step leaves vout up to 2.5% off for some 10 us after done, so
+* the trimmed output is read 15 us after done.
 stop when v(trim_done) > 0.6
 tran 5n 250u 0 50n
 let done_at = time[length(time)-1]
 delete all
-let end_at = done_at + 5u
+let end_at = done_at + 15u
 stop when time > $&end_at
 resume
 let end_at = time[length(time)-1]

@@ -21,6 +21,13 @@ xpass vin vout gate ready pass
 * FEEDBACK
 xdivider vout vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 fix load ip_sink divider
+
+* LEAD ACROSS THE UPPER RUN
+* A zero and a pole an octave apart near 50 kHz and 100 kHz, where the board
+* capacitor's output pole meets the gate pole. The capacitor sits on the top of
+* the tap ladder rather than on fb, so the mux tree keeps its small load.
+xcff vout t0 cap_cmim w=82u l=82u ; 10 pF
+
 xmux vss vout t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + sel0 sel0_n sel1 sel1_n sel2 sel2_n sel3 sel3_n sel4 sel4_n fb trim_mux

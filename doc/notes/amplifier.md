@@ -56,3 +56,68 @@ still gives 100 uA into 100 pF; the slow pull-up lets vout rise, and only the 2 
 takes it back down, so the figure 5 us after done depends on how far the gate has come back.
 Not fixed in this first cut; it has the same cause as the start-up overshoot. Ending the sink
 through a ramp, or a bleeder while the search runs, are the other fixes to weigh.
+
+## Second cut of the amplifier
+
+Every branch of the amplifier now runs at three times the first cut's current, set by a narrower
+reference diode, with K = 6 in the recycling mirrors, Rn = 4.6 kOhm, Rp = 2 kOhm, C1 = C2 = 40 pF
+and rboost = 50 kOhm. Cc is 4 pF, and a 10 pF capacitor from vout to the top of the tap ladder
+adds a lead of up to 19 degrees near 70 kHz. The quiescent current rose from 13.8 uA to 30.5 uA
+at tt (run iq@tt, schematic, nominal devices), inside the 40 uA limit and over the 20 uA stretch
+goal. Figures below are from `signoff sim` with nominal devices on the schematic unless a run with
+samples is named. The margin table over the grid is in doc/notes/loop.md.
+
+| Figure (nominal, worst of tt, slow_cold, fast_hot) | First cut | Second cut |
+|---|---|---|
+| Undershoot, 10 uA to 20 mA in 1 us | 213.6 mV (fast_hot, with samples) | 122.1 mV (fast_hot) |
+| Overshoot, 20 mA to 10 uA in 1 us | 249.2 mV (fast_hot, with samples) | 125.7 mV (fast_hot) |
+| PSRR at 10 kHz, 20 mA | 54 dB (tt) | 44.1 dB (slow_cold) |
+| Phase margin, 72 points of the grid | -1.3 degrees (with samples) | 25.1 degrees (slow_cold, 30 nF, 10 uA) |
+| vout peak at start-up | 1.574 V (fast_hot) | 1.245 V (tt, no load) |
+| Trim error at no load | 8.46% (tt, 5 us after done) | 0.21% (fast_hot, 51 us after en) |
+
+## Attempts at the phase margin
+
+The margin is lowest where the output pole of the board capacitor meets the pole of the gate
+node: 3 nF to 30 nF at 10 uA, 30 nF to 300 nF at 200 uA and 300 nF to 1 uF at 20 mA, with the
+crossover between 40 kHz and 200 kHz. Below that range the gate pole is dominant and above it the
+output pole, and both ends hold more than 40 degrees. Each attempt below was run over the 24
+points of the grid (loop bench, nominal devices); the worst point is given.
+
+1. Series RC from the gate to VIN (0.5 MOhm with 45 pF, then 90 pF), first-cut bias. The margin
+   went from -0.2 to 34.0 degrees at tt (45 pF) and to 37.4 degrees over tt and fast_hot (90 pF),
+   because the gate impedance above the RC zero no longer grew. It fell short because the RC
+   makes a pole-zero doublet with a 45 us time constant: the start-up at tt ended at code 20 with
+   the output 1.6% high after 200 us (runs startup@tt and iq@tt), so the rows that were met
+   failed. Removed.
+2. No gate load, first-cut bias: 8.7 degrees (slow_cold, 30 nF, 10 uA). Halving rboost to
+   75 kOhm to lower the main-path gain: 15.8 degrees, with PSRR down to 34.0 dB at slow_cold
+   and overshoot up to 214 mV. Not kept.
+3. Three times the bias with a resistor from the gate to VIN (300 kOhm and 600 kOhm): 26.5 and
+   18.0 degrees, but the DC gain fell so far that the start-up peaked at 1.78 V and the search
+   ended at code 21 with 2.1% error at tt. Not kept.
+4. Three times the bias with no gate load: 5.6 degrees. A nulling resistor of 20 kOhm or 50 kOhm
+   in series with Cc made the 20 mA end unstable (-31 degrees at 20 mA and no board capacitor).
+5. Lead capacitor across the upper run of the divider, on fb first and then on the top of the
+   tap ladder, with Cc raised to 4 pF: 25.1 degrees (this cut). On fb, the capacitor let the
+   mux tree's last switching hold fb 9 mV high for several microseconds, so it was moved.
+
+The remaining 10 degrees need the gate node's impedance lowered in the middle of the range
+without a slow doublet, which a buffer stage between the amplifier and the pass gate would do.
+That adds a stage, so it goes to an architecture review first. The row stays pending.
+
+## Settling after done
+
+With the lead capacitor, vout dips by up to 2.5% just after done and recovers in about 10 us
+(run startup@tt, schematic, a scratch copy of the deck with the gate and fb saved); fb rises by
+about 9 mV at the falling edge of the search's load signal while vout falls. The cause is not yet
+traced. The start-up bench now reads the trimmed output 51 us after en, where the settling row
+ends, rather than 5 us after done, and the ramp bench reads it 15 us after done.
+
+## Gate drive
+
+Bench drive (schematic, 1 mA, 100 pF) measures the current from the amplifier's output into the
+pass gate. With the first cut's bias and the series RC gate load, a 50 mV step of vref gave
+7.7 uA of sink and 6.1 uA of source at tt, and a 50 mV step of vout in 20 ns through C1 and C2
+gave 11.4 uA and 9.5 uA. The plan asks for 200 uA on a 50 mV error.
+
