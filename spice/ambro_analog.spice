@@ -26,7 +26,7 @@ xdivider vout vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 * A zero and a pole an octave apart near 50 kHz and 100 kHz, where the board
 * capacitor's output pole meets the gate pole. The capacitor sits on the top of
 * the tap ladder rather than on fb, so the mux tree keeps its small load.
-xcff vout t0 cap_cmim w=82u l=82u ; 10 pF
+xcff t0 vout cap_cmim w=82u l=82u ; 10 pF, bottom plate on vout
 
 xmux vss vout t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31

@@ -70,8 +70,8 @@ xrp vin ps vss rppd w=0.5u l=3.8u b=0 ; 2 kOhm, kept low because C2 brings VIN r
 xrp_l vin psl vss rppd w=0.5u l=3.8u b=0
 
 * FT&FC COUPLING
-xc1 vout nr cap_cmim w=164u l=164u ; 40 pF
-xc2 vout ps cap_cmim w=164u l=164u ; 40 pF
+xc1 nr vout cap_cmim w=164u l=164u ; 40 pF, bottom plate on vout, which its parasitic does not slow
+xc2 ps vout cap_cmim w=164u l=164u ; 40 pF
 
 
 .ends
