@@ -61,11 +61,13 @@ meas tran done_time when v(trim_done)=0.6 rise=1
 meas tran reset_time when v(xdut.rst_n)=0.5 rise=1
 meas tran vout_at_reset_v find v(vout) at=reset_time
 meas tran vout_peak_v max v(vout)
-meas tran strobe1_at when v(xdut.cmp_clk)=0.6 rise=1
-meas tran strobe2_at when v(xdut.cmp_clk)=0.6 rise=2
-meas tran strobe3_at when v(xdut.cmp_clk)=0.6 rise=3
-meas tran strobe4_at when v(xdut.cmp_clk)=0.6 rise=4
-meas tran strobe5_at when v(xdut.cmp_clk)=0.6 rise=5
+* Strobes count from the release of rst_n, so a glitch of cmp_clk while VIN
+* rises is not taken for one.
+meas tran strobe1_at when v(xdut.cmp_clk)=0.6 rise=1 td=$&reset_time
+meas tran strobe2_at when v(xdut.cmp_clk)=0.6 rise=2 td=$&reset_time
+meas tran strobe3_at when v(xdut.cmp_clk)=0.6 rise=3 td=$&reset_time
+meas tran strobe4_at when v(xdut.cmp_clk)=0.6 rise=4 td=$&reset_time
+meas tran strobe5_at when v(xdut.cmp_clk)=0.6 rise=5 td=$&reset_time
 * vout over the 200 ns before each strobe, clear of the clock-edge dip
 let before = strobe1_at - 200n
 meas tran strobe1_v avg v(vout) from=$&before to=$&strobe1_at

@@ -50,7 +50,7 @@ and every row not met, are listed in signoff/pending.
 All figures are from the schematic (no layout is drawn yet), worst case over the row's corners
 and mismatch samples. Run A is `signoff run signoff/ambro.toml` on this design, 44 min 28 s on
 8 cores; run B is `signoff sim signoff/ambro.toml code_sweep --corner tt` after the code-sweep deck
-was mended (run A's code sweep stopped early, see doc/notes/benches.md). CI repeats both in its
+was mended (run A's code sweep stopped early, see the bench notes). CI repeats both in its
 own `signoff run`.
 
 | Row | Limit | Figure (worst) | Where | Run | Status |

@@ -65,7 +65,7 @@ and rboost = 50 kOhm. Cc is 4 pF, and a 10 pF capacitor from vout to the top of 
 adds a lead of up to 19 degrees near 70 kHz. The quiescent current rose from 13.8 uA to 30.5 uA
 at tt (run iq@tt, schematic, nominal devices), inside the 40 uA limit and over the 20 uA stretch
 goal. Figures below are from `signoff sim` with nominal devices on the schematic unless a run with
-samples is named. The margin table over the grid is in doc/notes/loop.md.
+samples is named. The margin table over the grid is in the loop notes.
 
 | Figure (nominal, worst of tt, slow_cold, fast_hot) | First cut | Second cut |
 |---|---|---|
