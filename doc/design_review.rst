@@ -99,6 +99,28 @@ specification, the architecture and the locked rows. A second review of the plan
      - The gate pull-up is driven by ready, which is low by default while VIN ramps.
      - Bench ``vin_ramp`` with a 1 us ramp (row ``ramp_peak``). The gate is held, but vout
        still peaks at 1.49 V at tt from the amplifier's start-up overshoot; the row is pending.
+   * - R4
+     - The gate drive is an order of magnitude short of the plan's 200 uA on a 50 mV error, so
+       the first cut missed undershoot, overshoot and the start-up peak at fast_hot.
+     - serious
+     - Every branch of the amplifier runs at three times the current, K = 6 in the recycling
+       mirrors, lower Rn and Rp so that most of the current through C1 and C2 enters the
+       cascodes. The peak gate current is still 8 to 10 uA, which three attempts did not raise
+       much; the load-step and start-up rows are met with it.
+     - Bench ``drive`` (rows ``drive_sink`` and ``drive_source``, pending at 9.2 uA and 7.7 uA at
+       slow_cold; ``drive_coupled_sink`` and ``drive_coupled_source`` reported). Rows
+       ``undershoot`` and ``overshoot`` with samples at every corner, ``startup_peak``,
+       ``ramp_peak`` and ``noload_trim_error``.
+   * - R5
+     - Two poles below the crossover with a large board capacitor: the margin is lowest where the
+       output pole meets the gate pole.
+     - fatal
+     - A lead capacitor of 10 pF across the divider's upper run and Cc of 4 pF lift the worst
+       point from -1.3 to 24.3 degrees. A series RC gate load reached 37 degrees but left a
+       45 us doublet that broke the trim, and was removed. The remaining gap needs a buffer
+       stage for the gate, which is an architecture change still to be reviewed.
+     - Loop bench over the grid at every corner with samples (row ``phase_margin``, pending); the
+       margin and crossover of every point are tabled in the loop notes.
    * - R6
      - The static code sweep reads the fixed tap at 0.4969 of vout against the planned 0.4990,
        so it gives code 17 where the controller lands on 16.
@@ -107,10 +129,11 @@ specification, the architecture and the locked rows. A second review of the plan
        by counts to 2e-6 for each unit of bar error. The sweep reads each code 3.5 us after its
        load pulse, while vout and the fixed tap still settle. A string of 1000 equal units was
        tried and not kept, because it took 2.5 times the CPU time and the node shunts read its
-       taps 0.023% low.
+       taps 0.023% low. The sweep now gives each code 12 us and reads it over the last
+       microsecond.
      - Bench ``divider`` at every corner with the trim mux, comparator and sink as neighbours
-       (row ``fix_ratio``, -0.0044% at tt). A scratch copy of the sweep with 12 us a code reads
-       0.49898 and gives code 16. ``code_static`` stays pending until the sweep deck reads later.
+       (row ``fix_ratio``, -0.0044% at tt). Bench ``code_sweep`` at tt gives code 16 with no
+       step down (rows ``code_static`` and ``code_monotonic``).
    * - R9
      - The phase-margin script was tested only on responses that its test computes, so the sign
        of i(vinject) in a real ngspice run was never checked.

@@ -119,5 +119,19 @@ ends, rather than 5 us after done, and the ramp bench reads it 15 us after done.
 Bench drive (schematic, 1 mA, 100 pF) measures the current from the amplifier's output into the
 pass gate. With the first cut's bias and the series RC gate load, a 50 mV step of vref gave
 7.7 uA of sink and 6.1 uA of source at tt, and a 50 mV step of vout in 20 ns through C1 and C2
-gave 11.4 uA and 9.5 uA. The plan asks for 200 uA on a 50 mV error.
+gave 11.4 uA and 9.5 uA. The plan asks for 200 uA on a 50 mV error. The attempts:
+
+1. Three times the bias (this cut): 9.6 uA sink and 8.4 uA source at tt, 9.2 uA and 7.7 uA at
+   slow_cold; through C1 and C2, 21.9 uA and 17.2 uA at tt (run drive at the three corners,
+   schematic, nominal devices).
+2. K = 12, with x3a and x4a at half width on top of the third-cut bias: 10.5 uA and 9.1 uA at
+   tt, with the output branches at twice the current. Not kept.
+3. The first cut's bias with the series RC gate load, as above: 7.7 uA and 6.1 uA.
+
+A 50 mV step moves the weak-inversion quad by a few times its bias, and the source resistors of
+the recycling mirrors hold the boost back, so the peak stays near the standing current of the
+output branches. Reaching 200 uA at this quiescent current needs an output stage whose current
+follows the error, such as adaptive biasing of the output branches, which adds a loop and goes
+to an architecture review first. The load-step rows are met without it, because C1 and C2 and
+the 4 pF Cc carry the fast part of the step.
 
