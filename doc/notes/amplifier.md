@@ -124,7 +124,7 @@ gave 11.4 uA and 9.5 uA. The plan asks for 200 uA on a 50 mV error. The attempts
 1. Three times the bias (this cut): 9.6 uA sink and 8.4 uA source at tt, 9.2 uA and 7.7 uA at
    slow_cold; through C1 and C2, 21.9 uA and 17.2 uA at tt (run drive at the three corners,
    schematic, nominal devices).
-2. K = 12, with x3a and x4a at half width on top of the third-cut bias: 10.5 uA and 9.1 uA at
+2. K = 12, with x3a and x4a at half width on top of this cut's bias: 10.5 uA and 9.1 uA at
    tt, with the output branches at twice the current. Not kept.
 3. The first cut's bias with the series RC gate load, as above: 7.7 uA and 6.1 uA.
 
