@@ -14,7 +14,7 @@ set mos {
     xoff_dl  pmos {dl en vin vin}     {1 0.5 1}
     xoff_yr  pmos {yr en vin vin}     {1 0.5 1}
     xoff_yf  pmos {yf en vin vin}     {1 0.5 1}
-    xbn      nmos {ip ip vss vss}     {4 4 1}
+    xbn      nmos {ip ip vss vss}     {1.33 4 1}
     xpb_sink nmos {pb ip vss vss}     {4 4 1}
     xpb      pmos {pb pb vin vin}     {4 4 1}
     xnc_src  pmos {nc pb vin vin}     {2 4 1}
@@ -46,20 +46,18 @@ set mos {
     xmyp     pmos {out dl ps vin}     {40 0.5 4}
 }
 set resistors {
-    xrboost_a rppd  {da g vss}    {0.5 294 6}
-    xrboost_b rppd  {db g vss}    {0.5 294 6}
-    xrdeg_a   rppd  {sa vss vss}  {0.5 117 4}
-    xrdeg_b   rppd  {sb vss vss}  {0.5 117 4}
-    xrn       rppd  {nr vss vss}  {0.5 13.6 1}
-    xrn_l     rppd  {nl vss vss}  {0.5 13.6 1}
-    xrp       rppd  {vin ps vss}  {0.5 5.8 1}
-    xrp_l     rppd  {vin psl vss} {0.5 5.8 1}
-    xrload    rhigh {gload out vss} {0.5 169 4}
+    xrboost_a rppd  {da g vss}    {0.5 98 2}
+    xrboost_b rppd  {db g vss}    {0.5 98 2}
+    xrdeg_a   rppd  {sa vss vss}  {0.5 39 1}
+    xrdeg_b   rppd  {sb vss vss}  {0.5 39 1}
+    xrn       rppd  {nr vss vss}  {0.5 9 1}
+    xrn_l     rppd  {nl vss vss}  {0.5 9 1}
+    xrp       rppd  {vin ps vss}  {0.5 3.8 1}
+    xrp_l     rppd  {vin psl vss} {0.5 3.8 1}
 }
 set capacitors {
-    xc1    {vout nr}    {164 164 5 6}
-    xc2    {vout ps}    {164 164 5 6}
-    xcload {vin gload}  {246 246 7 10}
+    xc1    {nr vout}    {164 164 5 6}
+    xc2    {ps vout}    {164 164 5 6}
 }
 set ports {vin vss en ref fb out vout ip}
 
@@ -68,8 +66,8 @@ set ports {vin vss en ref fb out vout ip}
 # X's unit size tied to vss or vin; | leaves a wider gap. Every unit of a device has the
 # same size, its share of the schematic width.
 set rows {
-    {dn:xbn xsink_r xsink_f xbn xpb_sink xsink_r xsink_f xpc_sink xsink_f xsink_r xpb_sink xbn xsink_f xsink_r dn:xbn
-     | xnc | xinv_n xoff_nb xoff_nc xoff_g}
+    {dn:xsink_r xsink_r xsink_f xpb_sink xsink_f xsink_r xbn xsink_r xsink_f xpb_sink xsink_f xsink_r dn:xsink_r
+     | xpc_sink | xnc | xinv_n xoff_nb xoff_nc xoff_g}
     {dp:xpb xload_r xload_f xpb xnc_src xpb xload_f xload_r dp:xpb | xpc
      | xinv_p xoff_pb xoff_pc xoff_dl xoff_yr xoff_yf}
     {dp:x1a x1a x2a x1b x2b xs13r xs13f xs13f xs13r x2b x1b x2a x1a dp:x1a}
@@ -77,7 +75,7 @@ set rows {
      | dn:xmyn xmyn x4b x4b xmyn dn:xmyn}
     {dn:xcn_l xcn_l xcn_r xcn_r xcn_l dn:xcn_l}
     {dp:xf_r xf_r xf_f xf_f xf_r dp:xf_r | dp:x5 x5 xmyp xmyp x5 dp:x5 | xcp_l}
-    {xrboost_a xrboost_b | xrdeg_a xrdeg_b | xrn xrn_l | xrp xrp_l | xrload}
+    {xrboost_a xrboost_b | xrdeg_a xrdeg_b | xrn xrn_l | xrp xrp_l}
 }
 
 # PITCHES (um)
@@ -372,7 +370,17 @@ foreach band $bands {
 foreach {name entry} $capacitors {
     lappend nets {*}[lindex $entry 0]
 }
-set spine_nets $ports
+# A supply spine or two free pitches keep ref and fb apart from every signal spine.
+# Beside the en and fb spines, ref took 67 fF of coupling, and the regulator's start-up with the
+# extracted block stopped on a too-small time step at vref.
+set input_group {ref vss fb vin}
+set spine_nets {}
+foreach net $ports {
+    if {$net ni $input_group} {
+        lappend spine_nets $net
+    }
+}
+lappend spine_nets {*}$input_group
 foreach net [lsort -unique $nets] {
     if {$net ni $spine_nets} {
         lappend spine_nets $net
@@ -381,10 +389,16 @@ foreach net [lsort -unique $nets] {
 set spine_left [expr {$right_edge + 10.0}]
 set k 0
 foreach net $spine_nets {
+    if {$net eq [lindex $input_group 0]} {
+        incr k 2
+    }
     set spine_x($net) [expr {$spine_left + $k * $spine_pitch}]
     set spine_low($net) 1e9
     set spine_high($net) -1e9
     incr k
+    if {$net eq [lindex $input_group end]} {
+        incr k 2
+    }
 }
 set spine_right [expr {$spine_left + $k * $spine_pitch}]
 
@@ -472,8 +486,6 @@ proc cap_array {name x yb} {
 set cap_left [expr {$spine_right + 10.0}]
 set cap_base [expr {[tcl::mathfunc::min {*}$track_spans] - 12.0}]
 lassign [cap_array xc2 $cap_left $cap_base] c2_right c2_top
-# The load array sits lower, so that its bars pass under the bars of xc2
-lassign [cap_array xcload [expr {$c2_right + 8.0}] [expr {$cap_base - 7.0}]] cload_right cload_top
 
 # The bars of the upper array must miss every track that runs into the spines
 set c1_base [expr {$c2_top + 12.0}]
@@ -492,7 +504,7 @@ while {!$clear} {
 lassign [cap_array xc1 $cap_left $c1_base] c1_right c1_top
 
 # SPINE METAL AND PORTS
-set top_edge [expr {max($rows_top, $c1_top, $cload_top) + 2.0}]
+set top_edge [expr {max($rows_top, $c1_top) + 2.0}]
 foreach net $spine_nets {
     set high $spine_high($net)
     if {$net in $ports} {

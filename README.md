@@ -41,7 +41,7 @@ StrongARM comparator, which sees a fixed tap against the 0.6 V reference, flips.
 This is the first cut: every block of the plan is a hand-sized transistor netlist on the kit's
 sg13g2 devices, and the trim controller runs inside ngspice through d_cosim. The error amplifier is
 also drawn (layout/ota.tcl, built by `make layout`); it passes the kit's DRC deck and LVS, and the
-benches that hold it now simulate its extracted layout (doc/notes/layout.md). The figures below were
+benches that hold it now simulate its extracted layout (amplifier layout notes). The figures below were
 taken before it was drawn and come from the schematic (with the kit's junction areas and estimated
 wire loads). The real-number model, the controller's own bench, reset test and flow, our rule script
 for LU.b and wide metal, and the datasheet are not built yet; they, and every row not met, are

@@ -33,8 +33,13 @@ code on average.
 With the amplifier's layout key in signoff/ambro.toml, the load-step run stopped at the netlist with
 ".nodeset syntax error" on v(xdut.xota.xc1.1) and v(xdut.xota.xrboost_a.dt). Those nodes lie inside
 the kit's cap_cmim and rppd subcircuits, and the extracted amplifier has none of them. Fix:
-tools/gen_nodeset.tcl leaves out every node below a device of xdut.xota, which drops 12 guesses.
-They were taken out of the committed benches/nodeset.inc by the same rule, without new settle runs,
-because `make nodeset` on the same commit moved other guesses as well (xdut.above at slow_cold and
-10 uA from 4.9e-9 V to 2.5 V, guess_vout at tt and 20 mA from 1.1714 V to 1.1601 V). Why the settle
-runs no longer repeat has not been looked into.
+tools/gen_nodeset.tcl leaves out every node below a device of xdut.xota, which on the second cut
+drops 10 guesses (the first plates of C1 and C2 and the bodies of the eight rppd resistors).
+
+On the first cut the guesses were taken out of the committed benches/nodeset.inc by the same rule,
+without new settle runs, because `make nodeset` on that commit moved other guesses as well (xdut.above at
+slow_cold and 10 uA from 4.9e-9 V to 2.5 V). On the second cut the file was typed out again by
+`make nodeset`. Against the file it replaced, every guess repeated within 10 mV except
+v(xdut.xcff.1), which moved from about 1.2 V to 0.64 V, because the lead capacitor's plates had been
+swapped after that file was made. Why the earlier settle runs did not repeat has not been looked
+into.

@@ -11,19 +11,19 @@ tools/layout_png.py.
 
 ## Floorplan
 
-The block is 627 um by 411 um (0.258 mm2), and 44% of it is MIM. The transistors and resistors sit
-in seven rows on the left, 163 um wide, the Metal4 spines of the nets in a column about 40 um wide
-beside them, and the three capacitor arrays on the right.
+The block is 382 um by 404 um (0.154 mm2), and 35% of it is MIM. The transistors and resistors sit
+in seven rows on the left, 160 um wide, the Metal4 spines of the nets in a column about 35 um wide
+beside them, and the two capacitor arrays on the right, C2 below C1.
 
 | Row (from the bottom) | Contents |
 |---|---|
-| 1 | NMOS mirror from ip (xbn, xpb_sink, xsink_r, xsink_f, xpc_sink), then xnc and the enable NMOS |
+| 1 | NMOS mirror from ip (xbn, xpb_sink, xsink_r, xsink_f), then xpc_sink, xnc and the enable NMOS |
 | 2 | PMOS mirror from pb (xpb, xnc_src, xload_r, xload_f), then xpc and the enable PMOS |
 | 3 | input quad and the two level-shifter followers |
 | 4 | xcg_r/xcg_f, x3a/x4a, xmyn/x4b |
 | 5 | cascodes xcn_l/xcn_r |
 | 6 | xf_r/xf_f, x5/xmyp, xcp_l |
-| 7 | rboost, rdeg, rn, rp and rload |
+| 7 | rboost, rdeg, rn and rp |
 
 Every row has a band of Metal3 tracks below it for the sources, drains, bulks and resistor ends, and
 one above it for the gates, one track a net. Each terminal drops to its track on a Metal2 stub, and
@@ -32,15 +32,28 @@ tab bring the plates down to two Metal3 bars, which also end on the spines. The 
 on Metal4 at the top edge, and every inner net carries its schematic name on its spine, so the
 extracted netlist and the operating-point guesses of benches/nodeset.inc use the same names.
 
+The input spines are placed as ref, vss, fb and vin, with two free pitches on each side of the
+group. In the first build of this layout, ref ran between the en and fb spines and took 27 fF
+from en and 40 fF from fb, and the regulator's iq bench with the extracted amplifier stopped at
+2.6 us with "Timestep too small" on vref. A copy of that run deck without those two capacitors ran
+to the end. With the new order, ref takes 14 fF from fb and less than 1 fF from en, and
+the run ends normally (Quiescent current with the extracted amplifier).
+
+C1 and C2 have their top plate (TopMetal1) on nr and ps and their Metal5 bottom plate on vout, as in
+the schematic. The bottom plate's parasitic therefore loads vout, where the board capacitor sits,
+and no longer the sources of xmyn and xmyp.
+
 ## Device sizes
 
 The sizes are the table at the top of the script, copied from spice/ota.spice at the commit the
-layout was drawn on.
+layout was drawn on. Every one of the 50 devices was compared with the schematic for nets, w, l and
+fingers.
 
 | Device | Schematic | Drawn as |
 |---|---|---|
 | x1a, x1b, x2a, x2b, xs13r, xs13f | 8/2 | 2 units of 4/2 each |
-| xbn, xpb_sink, xsink_r, xsink_f, xpc_sink | 4/4, 4/4, 8/4 (2 fingers), 8/4 (2 fingers), 2/4 | units of 2/4: 2, 2, 4, 4, 1 |
+| xbn | 1.33/4 | 1 unit |
+| xpb_sink, xsink_r, xsink_f, xpc_sink | 4/4, 8/4 (2 fingers), 8/4 (2 fingers), 2/4 | units of 2/4: 2, 4, 4, 1 |
 | xpb, xload_r, xload_f, xnc_src | 4/4, 4/4, 4/4, 2/4 | units of 2/4: 2, 2, 2, 1 |
 | xcg_r, xcg_f, xf_r, xf_f | 4/1 | 2 units of 2/1 each |
 | x3a, x4a | 5/0.5 | 1 unit each |
@@ -48,27 +61,32 @@ layout was drawn on.
 | xcn_l, xcn_r | 60/0.5, 6 fingers | 2 units of 3 fingers of 10 um |
 | x5, xmyp | 40/0.5, 4 fingers | 2 units of 2 fingers of 10 um |
 | xcp_l, xnc, xpc and the ten enable switches | as drawn in the schematic | 1 unit each |
-| rboost_a, rboost_b | rppd 0.5/294 | 6 segments of 49 um in series |
-| rdeg_a, rdeg_b | rppd 0.5/117 | 4 segments of 29.25 um |
-| rn, rn_l, rp, rp_l | rppd 0.5/13.6, 0.5/5.8 | 1 segment |
-| rload | rhigh 0.5/169 | 4 segments of 42.25 um |
+| rboost_a, rboost_b | rppd 0.5/98 | 2 segments of 49 um in series |
+| rdeg_a, rdeg_b | rppd 0.5/39 | 1 segment |
+| rn, rn_l, rp, rp_l | rppd 0.5/9, 0.5/3.8 | 1 segment |
 | C1, C2 | cap_cmim 164 x 164 | 5 columns of 6 units, 29.94 um square (26,892 um2) |
-| cload | cap_cmim 246 x 246 | 7 columns of 10 units, 29.40 um square (60,505 um2) |
 
-x3a and x4a keep the schematic's single 5 um finger. Split into two 2.5 um units they no longer
-matched the 5 um fingers of xmyn and x4b, and the K = 6 current gain fell with the narrow-width
-effect: the amplifier's VIN current on the extracted layout read 8.20 uA against 9.40 uA on the
-schematic (ota_dc at tt). With the single finger it reads 9.34 uA. The short resistors stay in one
-piece for the same reason, since each extra pair of heads adds about 140 Ohm of contact resistance
-(2 x 35 Ohm um over 0.5 um).
+x3a and x4a keep the schematic's single 5 um finger, because split into narrower units they no
+longer match the 5 um fingers of xmyn and x4b, and the K = 6 gain falls with the narrow-width
+effect. The resistors are drawn in as few pieces as the row height allows, since each extra pair of
+heads adds about 140 Ohm of contact resistance (2 x 35 Ohm um over 0.5 um).
+
+xbn keeps its single 1.33 um finger, while the mirrors it feeds are drawn in 2 um units, half the
+schematic's 4 um fingers. The narrower units carry a little less current per um, so the extracted
+amplifier draws 25.18 uA against 26.00 uA on the schematic. A copy of the schematic deck of ota_dc
+at tt, with xpb_sink, xsink_r, xsink_f, xpb, xload_r and xload_f given 2 um fingers, read 25.15 uA,
+so the unit width accounts for the difference. Units of 4 um would leave the pairs xsink_r/xsink_f
+and xload_r/xload_f without a common centroid.
 
 ## Matching
 
 - The input quad and both level-shifter followers are one row of 12 units in a common-centroid
   order (x1a x2a x1b x2b xs13r xs13f, then the mirror image), so each device's centroid lies at the
   row's centre. A dummy tied to VIN closes each end.
-- The ip mirror is a row of 13 units with every device centred on xpc_sink in the middle, and the pb
-  mirror a row of 7 units centred on xnc_src. Both have a dummy at each end.
+- The ip mirror is a row of 11 units centred on xbn, with xsink_r, xsink_f and xpb_sink in the
+  order r f pb f r on each side, and a dummy at each end. xpc_sink, which only sets the cascode bias
+  pc, sits beside the row. The pb mirror is a row of 7 units centred on xnc_src, with a dummy at
+  each end.
 - The pairs xcg_r/xcg_f, xmyn/x4b, xcn_l/xcn_r, xf_r/xf_f and x5/xmyp are in ABBA order with dummies
   at the ends. x3a/x4a are side by side between two dummies.
 - The resistor pairs sit side by side in the same orientation.
@@ -78,10 +96,9 @@ by the rings. The quad needs separate wells anyway, since x1a and x1b sit on sr 
 
 ## Wells and ties
 
-Each NMOS unit and each resistor sits in a p+ ring tied to vss. Every N+ area outside NWell lies
-within 2 um of a contacted p+ tie, well inside 20 um, as found on the built GDS by growing the ties.
-Each PMOS unit has its own NWell with an n+ ring tied to its bulk: VIN for most, sr for x1a, x1b and
-xs13r, sf for x2a, x2b and xs13f, and pl for xcp_l.
+Each NMOS unit and each resistor sits in a p+ ring tied to vss. Each PMOS unit has its own NWell
+with an n+ ring tied to its bulk: VIN for most, sr for x1a, x1b and xs13r, sf for x2a, x2b and
+xs13f, and pl for xcp_l.
 
 ## Verification
 
@@ -89,41 +106,48 @@ xs13r, sf for x2a, x2b and xs13f, and pl for xcp_l.
 
 | Check | Result |
 |---|---|
-| DRC, kit's KLayout deck (`signoff run signoff/ota.toml`) | no violation |
-| LVS, Magic and netgen (`signoff run signoff/ota.toml`) | match, 52 devices and 8 ports after merging the 278 drawn devices |
-| pex (same run) | 3,759 fF of wiring capacitance, no wire resistance (parasitics "c") |
-| ota_iq, bench ota_dc at tt, extracted layout (same run) | 9.34 uA against the 8 uA budget, open (schematic 9.40 uA, with `signoff sim --schematic`) |
+| DRC, kit's KLayout deck | no violation |
+| LVS, Magic and netgen | match, 58 devices, 31 nets and 8 ports after merging the 189 drawn devices |
+| pex | 2,731 fF of wiring capacitance, no wire resistance (parasitics "c") |
+| ota_iq, bench ota_dc at tt, extracted layout | 25.18 uA against the 8 uA budget, open |
+| ota_iq on the schematic (`signoff sim signoff/ota.toml ota_dc --corner tt --schematic`) | 26.00 uA |
 
-The load step of the regulator with the extracted amplifier, at tt with nominal devices
-(`signoff sim signoff/ambro.toml load_step --corner tt --samples 0`), against the same run on the
-schematic (`--schematic`):
+Among the inner nodes the extraction now gives 223 fF on nr, 224 fF on ps and 129 fF on out, and
+753 fF on vout, which carries both bottom plates. The layout of the first cut, with the bottom
+plates on nr and ps, had 414 fF and 419 fF there.
 
-| Figure | Extracted amplifier | Schematic |
-|---|---|---|
-| undershoot_mv | 152.4 | 137.3 |
-| overshoot_mv | 204.5 | 191.9 |
+## Load step with the extracted amplifier
 
-The extracted amplifier is slower on both edges. Among its inner nodes the extraction adds the most
-capacitance to the MIM bottom plates: 809 fF on gload, 414 fF on nr and 419 fF on ps, against
-152 fF on out. The schematic puts the top plates of C1 and C2 on vout, so their Metal5 bottom plates
-load the sources of xmyn and xmyp. Reversing both capacitors in spice/ota.spice would move that load
-onto vout, where 100 pF already sits. That is a change of the schematic and has not been tried.
+After `signoff extract signoff/ota.toml ota`, with the layout key in signoff/ambro.toml, we ran
+`signoff sim signoff/ambro.toml load_step --corner tt,slow_cold,fast_hot --samples 0 -j 2` on the
+extracted amplifier (run h7_ls2) and the same with `--schematic` (run h7_ls_sch). Nominal devices,
+10 uA to 20 mA and back in 1 us, 100 pF.
 
-## Regulator rows with the extracted amplifier
+| Corner | Undershoot, extracted | Undershoot, schematic | Overshoot, extracted | Overshoot, schematic |
+|---|---|---|---|---|
+| tt | 121.8 mV | 105.0 mV | 126.1 mV | 117.0 mV |
+| slow_cold | 113.2 mV | 98.3 mV | 127.4 mV | 117.0 mV |
+| fast_hot | 139.9 mV | 122.1 mV | 134.7 mV | 125.7 mV |
 
-`signoff run signoff/ambro.toml` on this layout, with the amplifier's layout key set, took 82 min on
-two cores. Against the open items it started from, undershoot (180.4 mV worst, at fast_hot) and
-noload_trim_error now pass and their pending rows are gone. New misses are code_nominal,
-code_static, trim_half_step, trim_error, vout_noload, trim_kept and ramp_trim_error. Where these
-were run again on the schematic with `signoff sim --schematic` (startup, iq and trim_hold at one
-corner each), they miss there as well: code 20, trim_half_step 0.212%, vout_noload 1.586% and
-trim_kept 0. The layout is not their cause, and their figures are in signoff/pending.
+Both edges stay inside the 200 mV limits on the extracted amplifier with nominal devices. The
+extracted amplifier is 15 to 18 mV slower on the undershoot and 9 to 10 mV on the overshoot. Run
+h7_ls, on the first build of this layout with the old spine order, read within 0.3 mV on the
+undershoot and 2.2 mV on the overshoot of run h7_ls2. The rows with mismatch samples were not run
+on this layout.
+
+## Quiescent current with the extracted amplifier
+
+`signoff sim signoff/ambro.toml iq --corner tt --samples 0` gives 30.50 uA on the schematic (run
+h7_iq_reg_sch, with `--schematic`) and 29.68 uA with the extracted amplifier (run h7_iq_reg2), both
+inside the 40 uA limit. The difference of 0.82 uA equals that of the amplifier alone (Device sizes). On the
+first build of this layout the same run (h7_iq_reg) stopped during start-up, as described under
+Floorplan.
 
 ## Open points
 
-- The amplifier draws more than its 8 uA budget on the schematic too, so the ota_iq row is pending.
-  In a copy of the ota_dc deck at tt (schematic) that also printed the drops across rp_l and rp,
-  the output branches x5 and xmyp carried 2.3 and 2.4 uA, about half of the 9.40 uA.
+- The amplifier draws more than three times its 8 uA budget on the schematic too, so the ota_iq row
+  is pending. The regulator's iq row, which has its own 40 uA limit, holds on the schematic and with
+  the extracted amplifier.
 - Antenna rules and the density of a finished tile are not run on the block.
-- The MIM arrays set the size of the block. A denser arrangement, with the capacitors over the
+- The MIM arrays set the height of the block. A denser arrangement, with the capacitors over the
   rows, is left for a later cut.
