@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 IVERILOG ?= iverilog
 
-.PHONY: all startup test unit signoff netlists nodeset clean
+.PHONY: all startup test unit signoff netlists nodeset crossings comparator_seeds slow_trim clean
 
 all: build/trim_ctrl
 
@@ -24,6 +24,46 @@ nodeset:
 # MAIN JOB
 startup: all
 	signoff sim signoff/ambro.toml startup --corner tt --samples 0
+
+# RECORDED RUNS
+# Outside CI. Each signoff sim call runs two corners at a time, and the calls
+# follow one another because several at once have lost runs. What a call
+# prints, its exit status and its wall time are kept in build/runs/NAME.log.
+CROSSINGS := slow_cold_high,fast_hot_low,slow_cold_bcs,fast_hot_wcs
+
+# The start-up keeps to 1 mA, because the own no-load row would add a second
+# run at every corner.
+crossings: all
+	@mkdir -p build/runs
+	@failed=""; \
+	for bench in bias comparator line psrr iq load_step loop startup; do \
+		grid=""; \
+		[ $$bench = startup ] && grid="--at load_ma=1"; \
+		run=crossings_$$bench; \
+		echo "== $$run"; \
+		start=$$(date +%s); \
+		{ signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 $$grid -j 2 --out build/runs/$$run; \
+		  echo "exit $$? wall $$(( $$(date +%s) - start )) s"; } 2>&1 | tee build/runs/$$run.log; \
+		tail -n 1 build/runs/$$run.log | grep -q "^exit 0 " || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings: a row missed or a run failed in$$failed"; exit 1; fi
+
+# 30 mismatch samples at tt and fast_hot, about an hour.
+comparator_seeds: all
+	@mkdir -p build/runs
+	@start=$$(date +%s); \
+	{ signoff sim benches/comparator_seeds.toml comparator --corner tt,fast_hot -j 2 --out build/runs/comparator_seeds; \
+	  echo "exit $$? wall $$(( $$(date +%s) - start )) s"; } 2>&1 | tee build/runs/comparator_seeds.log; \
+	tail -n 1 build/runs/comparator_seeds.log | grep -q "^exit 0 "
+
+# One run at tt with nominal devices, 2.6 ms of transient and a few hours on
+# one core.
+slow_trim: all
+	@mkdir -p build/runs
+	@start=$$(date +%s); \
+	{ signoff sim benches/slow_trim.toml slow_trim --corner tt --samples 0 -j 1 --out build/runs/slow_trim; \
+	  echo "exit $$? wall $$(( $$(date +%s) - start )) s"; } 2>&1 | tee build/runs/slow_trim.log; \
+	tail -n 1 build/runs/slow_trim.log | grep -q "^exit 0 "
 
 # TESTS
 test: unit signoff
