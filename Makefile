@@ -36,7 +36,7 @@ CROSSINGS := slow_cold_high,fast_hot_low,slow_cold_bcs,fast_hot_wcs
 crossings: all
 	@mkdir -p build/runs
 	@failed=""; \
-	for bench in bias comparator line psrr iq load_step loop startup; do \
+	for bench in divider bias psrr loop line load_step comparator startup iq; do \
 		grid=""; \
 		[ $$bench = startup ] && grid="--at load_ma=1"; \
 		run=crossings_$$bench; \
