@@ -56,7 +56,7 @@ comparator_seeds: all
 	  echo "exit $$? wall $$(( $$(date +%s) - start )) s"; } 2>&1 | tee build/runs/comparator_seeds.log; \
 	tail -n 1 build/runs/comparator_seeds.log | grep -q "^exit 0 "
 
-# One run at tt with nominal devices, 2.6 ms of transient and a few hours on
+# One run at tt with nominal devices, 2.6 ms of transient, about 40 minutes on
 # one core.
 slow_trim: all
 	@mkdir -p build/runs

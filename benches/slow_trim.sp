@@ -22,8 +22,10 @@ rload vout 0 {1.2k / max(load_ma, 1e-6)}
 cchip vout 0 100p
 
 * BOARD CAPACITOR
-rtrace vout trace 0.2
-ltrace trace board 1n
+* The loop bench's 1 nH trace is left out. With the 100 pF on chip it rings near
+* 500 MHz at every clock edge, which made this run more than five times slower,
+* and it plays no part in a trial that settles over 512 us.
+rtrace vout board 0.2
 resr board esr 20m
 cboard esr 0 1u
 
@@ -46,8 +48,8 @@ save v(vout) v(trim_done) v(trim_code0) v(trim_code1) v(trim_code2) v(trim_code3
 * The search takes about 2.6 ms. The board capacitor slows the recovery once
 * the search sink turns off at done, so the record runs on longer than in the
 * 100 pF start-up.
-* The run pauses every 250 us to print the time reached, so a run of a few
-* hours can be followed in its log.
+* The run pauses every 250 us to print the time reached, so the long run can
+* be followed in its log.
 let next_stop = 250u
 stop when v(trim_done) > 0.6
 stop when time > $&next_stop
