@@ -31,7 +31,7 @@ startup: all
 # prints, its exit status and its wall time are kept in build/runs/NAME.log.
 CROSSINGS := slow_cold_high,fast_hot_low,slow_cold_bcs,fast_hot_wcs
 
-# The start-up keeps to 1 mA, because the own no-load row would add a second
+# The start-up keeps to 1 mA, because the no-load row would add a second
 # run at every corner.
 crossings: all
 	@mkdir -p build/runs
@@ -56,7 +56,7 @@ comparator_seeds: all
 	  echo "exit $$? wall $$(( $$(date +%s) - start )) s"; } 2>&1 | tee build/runs/comparator_seeds.log; \
 	tail -n 1 build/runs/comparator_seeds.log | grep -q "^exit 0 "
 
-# One run at tt with nominal devices, 2.6 ms of transient, about 40 minutes on
+# One run at tt with nominal devices, 2.6 ms of transient, about 18 minutes on
 # one core.
 slow_trim: all
 	@mkdir -p build/runs

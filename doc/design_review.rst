@@ -45,8 +45,10 @@ specification, the architecture and the locked rows. A second review of the plan
      - Downward trial steps cannot settle at light load or with the board capacitor.
      - serious
      - 100 uA search sink enabled by load; slow_trim tie-off with 1024 cycles a bit.
-     - Row ``noload_trim_error``: startup at tt with no load. The 1 uF run with slow_trim high
-       has not been run yet (listed as pending).
+     - Row ``noload_trim_error``: startup at tt with no load. ``make slow_trim``: startup at tt
+       with slow_trim high and 1 uF on the board ends on code 16 with 0.205% error, a 1.252 V peak
+       and 1.097 V at the release of rst_n (rows ``slow_trim_code``, ``slow_trim_error``,
+       ``slow_trim_peak`` and ``slow_trim_reset``, all met).
    * - 6
      - Nothing brought the phase margin to 35 degrees.
      - fatal
@@ -63,7 +65,9 @@ specification, the architecture and the locked rows. A second review of the plan
      - Comparator offset near 1.2 mV sigma at high VIN.
      - serious
      - The weak-inversion preamp of finding 1.
-     - Not run yet: 30 seeds of the comparator bench at tt and fast_hot (listed as pending).
+     - ``make comparator_seeds``: 30 seeds of the comparator bench at tt and fast_hot. The offset
+       sigma is 1.62 mV at tt and 1.97 mV at fast_hot, over the 1 mV of rows ``cmp_trip_up_sigma``
+       and ``cmp_trip_down_sigma`` (listed as pending).
    * - 9
      - The controller's clock-edge charge droops vout at the strobe.
      - serious
