@@ -136,5 +136,11 @@ share one cause. The amplifier's gate load (0.5 MOhm with 90 pF) has a time cons
 is ten times the 4.5 us that the search gives each bit. vout is still some 2% low at the first
 strobe. The search adds four codes to make up for it, and the output then drifts high once the tail
 has settled. The pretrim error of 2% at every crossing fits this, as does code 16 in the slow_trim
-run. A start-up at tt with a longer record would show whether the tail is there at the typical
-corner too.
+run.
+
+The tail is there at tt too. A scratch copy of the start-up run at tt (1 mA, 100 pF, nominal
+devices), with the record extended to 150 us after done, ends on code 20 with vout at 1.2035 V 5 us
+after done, 1.2101 V after 50 us and 1.2170 V after 150 us, still rising. That is 1.41% high, while
+5 us after done, where the start-up bench takes its figure, it is 0.29% high. The rows
+that take the trimmed error from the start-up bench (vout_typical, vout_corners, trim_error) cannot
+see this tail.
