@@ -2,6 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 IVERILOG ?= iverilog
+JOBS ?= 2
 
 .PHONY: all startup test unit signoff netlists nodeset crossings comparator_seeds slow_trim clean
 
@@ -42,7 +43,7 @@ crossings: all
 		run=crossings_$$bench; \
 		echo "== $$run"; \
 		start=$$(date +%s); \
-		{ signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 $$grid -j 2 --out build/runs/$$run; \
+		{ signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 $$grid -j $(JOBS) --out build/runs/$$run; \
 		  echo "exit $$? wall $$(( $$(date +%s) - start )) s"; } 2>&1 | tee build/runs/$$run.log; \
 		tail -n 1 build/runs/$$run.log | grep -q "^exit 0 " || failed="$$failed $$bench"; \
 	done; \
@@ -52,7 +53,7 @@ crossings: all
 comparator_seeds: all
 	@mkdir -p build/runs
 	@start=$$(date +%s); \
-	{ signoff sim benches/comparator_seeds.toml comparator --corner tt,fast_hot -j 2 --out build/runs/comparator_seeds; \
+	{ signoff sim benches/comparator_seeds.toml comparator --corner tt,fast_hot -j $(JOBS) --out build/runs/comparator_seeds; \
 	  echo "exit $$? wall $$(( $$(date +%s) - start )) s"; } 2>&1 | tee build/runs/comparator_seeds.log; \
 	tail -n 1 build/runs/comparator_seeds.log | grep -q "^exit 0 "
 
