@@ -2,8 +2,10 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 IVERILOG ?= iverilog
+PYTHON := $(or $(PYTHON_EXE),python3)
+OTA_GDS := build/layout/ota.gds
 
-.PHONY: all startup test unit signoff netlists nodeset clean
+.PHONY: all startup test unit signoff netlists nodeset rules clean
 
 all: build/trim_ctrl
 
@@ -36,6 +38,12 @@ signoff: all
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# LAYOUT RULES
+# LU.b and the wide-metal space rules on the drawn amplifier, measured by our own script.
+rules:
+	@test -f $(OTA_GDS) || { echo "rules: $(OTA_GDS) is missing (layout/ota.tcl draws it)" >&2; exit 1; }
+	$(PYTHON) tools/layout_rules.py $(OTA_GDS) ota
 
 clean:
 	rm -rf build
