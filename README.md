@@ -42,8 +42,9 @@ This is the first cut: every block of the plan is a hand-sized transistor netlis
 sg13g2 devices, and the trim controller runs inside ngspice through d_cosim. Nothing is drawn yet,
 so every figure below comes from the schematic (with the kit's junction areas and estimated wire
 loads). The real-number model, the controller's own bench, reset test and flow, the drawn amplifier,
-its extraction, our rule script for LU.b and wide metal, and the datasheet are not built yet; they,
-and every row not met, are listed in signoff/pending.
+its extraction and the datasheet are not built yet; they, and every row not met, are listed in
+signoff/pending. Our rule script for LU.b and wide metal (`make rules`, doc/notes/layout_rules.md)
+is written and tested, and waits for the drawn amplifier.
 
 ## Results
 
@@ -103,8 +104,14 @@ configuration in signoff/):
 
     make test
 
-Both need the machine's tools: ngspice 45 with its Icarus bridge (d_cosim), Icarus Verilog 13, Tcl 8.6,
-the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run that
+Our own measure of LU.b and the wide-metal space rules on the drawn amplifier (build/layout/ota.gds,
+not drawn yet, so the target fails for now):
+
+    make rules
+
+They need the machine's tools: ngspice 45 with its Icarus bridge (d_cosim), Icarus Verilog 13, Tcl 8.6,
+a Python 3 with the klayout module (`$PYTHON_EXE`, else python3), the IHP SG13G2 kit under `$PDK_ROOT`,
+and `signoff`, the project's sign-off command. Only a run that
 ends in `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failures that are all
 listed in signoff/pending, which CI prints.
 
@@ -116,6 +123,6 @@ listed in signoff/pending, which CI prints.
 | rtl/ | trim_ctrl.sv, the trim controller |
 | benches/ | ngspice decks, one for each figure |
 | signoff/ | the sign-off configuration, the specification's locked rows and the pending list |
-| tools/ | the netlist generator and the phase-margin measurement |
-| tests/ | unit tests of the measurement, planted faults and their cases |
+| tools/ | the netlist generator, the phase-margin measurement and the layout rule script |
+| tests/ | unit tests of the measurements, planted faults and their cases |
 | doc/ | the design review table and design notes |
