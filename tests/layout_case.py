@@ -5,13 +5,16 @@ import klayout.db as db
 
 def main():
     if len(sys.argv) < 3:
-        sys.stderr.write("usage: layout_case.py GDS TOP [NUMBER/DATATYPE X1 Y1 X2 Y2 | cell NAME DX DY] ...\n")
+        sys.stderr.write("usage: layout_case.py GDS TOP [dbu UM] [NUMBER/DATATYPE X1 Y1 X2 Y2 | cell NAME DX DY] ...\n")
         return 2
     path, top_name = sys.argv[1:3]
     words = sys.argv[3:]
 
     layout = db.Layout()
     layout.dbu = 0.001
+    if words[:1] == ["dbu"]:
+        layout.dbu = float(words[1])
+        words = words[2:]
     top = layout.create_cell(top_name)
     cell = top
 

@@ -61,12 +61,17 @@ set root [file join $temporary layout_rules_[pid]]
 file delete -force $root
 file mkdir $root
 
-# Names become GDS numbers, and "cell NAME DX DY" passes through to the builder.
+# Names become GDS numbers, and "cell NAME DX DY" and "dbu UM" pass through to the builder.
 proc words {items} {
     set result {}
     set position 0
     while {$position < [llength $items]} {
         set word [lindex $items $position]
+        if {$word eq "dbu"} {
+            lappend result {*}[lrange $items $position $position+1]
+            incr position 2
+            continue
+        }
         if {$word eq "cell"} {
             lappend result {*}[lrange $items $position $position+3]
             incr position 4
@@ -423,6 +428,16 @@ test text_file {a text file in place of a layout fails} -body {
     lassign [check $path] status output
     list $status [string match "*unreadable layout file*" $output] [figure $output lub_violations]
 } -result {2 1 {}}
+
+test coarse_grid {a layout on a 10 nm database unit cannot resolve 0.195 um and fails} -body {
+    lassign [check [build coarse_grid [concat dbu 0.01 $base [pair Metal1 0.5 0.22]]]] status output
+    list $status [string match "*database unit 0.01 um*too coarse*" $output] [figure $output lub_violations]
+} -result {2 1 {}}
+
+test fine_grid {the same layout on a 5 nm database unit is measured} -body {
+    lassign [check [build fine_grid [concat dbu 0.005 $base [pair Metal1 0.5 0.21]]]] status output
+    list $status [figure $output Metal1_wide_space_violations] [figure $output Metal1_wide_space_min_um]
+} -result {1 1 0.210}
 
 test unknown_top {an unknown top cell fails} -body {
     lassign [check [build unknown_top [pair Metal1 0.5 0.22]] amplifier] status output

@@ -67,6 +67,9 @@ def load(path, top_name):
         layout.read(path)
     except RuntimeError as error:
         raise RuleError(f"unreadable layout file {path}: {error}")
+    values = [TIE_REACH_UM] + [value for rule in WIDE_RULES for value in (rule[2] / 2.0, rule[3], rule[4])]
+    if any(abs(value / layout.dbu - round(value / layout.dbu)) > 1e-6 for value in values):
+        raise RuleError(f"database unit {layout.dbu:g} um of {path} is too coarse for the rules")
     top = layout.cell(top_name)
     if top is None:
         tops = " ".join(sorted(cell.name for cell in layout.top_cells())) or "none"

@@ -73,7 +73,7 @@ rule and place in um.
 |---|---|
 | 0 | measured, no violation |
 | 1 | measured, with violations |
-| 2 | not measured: missing or unreadable file, unknown top cell, no Activ or no Metal1 in the cell, or a crash |
+| 2 | not measured: missing or unreadable file, unknown top cell, no Activ or no Metal1 in the cell, a database unit too coarse for the rules, or a crash |
 
 Activ and Metal1 must hold shapes, because a circuit without them means the wrong cell or a layout
 of another kit. Every other layer may be missing (a block with no PMOS, or no upper metal). A layout
@@ -88,7 +88,7 @@ every test fails. The tests take their layer numbers from the kit's layer proper
 script, so a wrong number in the script shows up as a wrong answer. Every layout also holds a
 substrate tie and a scrap of Metal1 far away, since both layers are required.
 
-Figures of the test run (46 tests, all passed, 21 s). The wide line is 0.5 um wide
+Figures of the test run (48 tests, all passed, 23 s). The wide line is 0.5 um wide
 and 5 um long unless given, and its neighbour is 0.2 um wide over the same run.
 
 | Case | Space | Violations | Smallest space (um) | Exit |
@@ -139,8 +139,9 @@ horizontal, unless given.
 | tie inside a placed cell, 9 um away | 0.250 | 0.000 | 0 | 0 |
 
 A layout with only Activ, pSD and Metal1 is measured (exit 0, `TopMetal2_wide_space_min_um=none`).
-A cell without Activ, a cell without Metal1, a missing file, a GDS cut short, a text file and an
-unknown top cell each exit with 2 and print no figure.
+A cell without Activ, a cell without Metal1, a missing file, a GDS cut short, a text file, an
+unknown top cell and a layout on a 10 nm database unit (which cannot hold 0.195 um) each exit with 2
+and print no figure. The Metal1 case at 0.21 um on a 5 nm database unit is measured as on 1 nm.
 
 Each of these changes to the script made at least one test fail: a Metal1 space of 0.21 um, a
 reach of 10 um, the Metal2 number swapped for Metal3's, a square sizing or an 8-sided polygon in
