@@ -47,8 +47,8 @@ Metal5, 10 um on TopMetal2), and reads `none` when no neighbour lies that close.
 
 Not covered:
 
-- TM2.bR does not apply inside IND regions. The script checks every TopMetal2 line, which is the
-  stricter reading, because the amplifier holds no inductor.
+- TM2.bR does not apply inside IND regions. The amplifier holds no inductor, and the script checks
+  every TopMetal2 line, which is the stricter reading.
 - Every test layout is Manhattan. Lines at 45 degrees have not been tried.
 - The script has not been compared with the kit's DRC deck.
 
