@@ -5,10 +5,12 @@ IVERILOG ?= iverilog
 MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
+PYTHON := $(PYTHON_EXE)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+OTA_GDS := build/layout/ota.gds
 JOBS ?= 2
 
-.PHONY: all layout picture startup test unit signoff netlists nodeset crossings comparator_seeds slow_trim clean
+.PHONY: all layout picture startup test unit rules signoff netlists nodeset crossings comparator_seeds slow_trim clean
 
 all: build/trim_ctrl layout
 
@@ -86,7 +88,7 @@ slow_trim: all
 	tail -n 1 build/runs/slow_trim.log | grep -q "^exit 0 "
 
 # TESTS
-test: unit signoff
+test: unit rules signoff
 
 unit:
 	tclsh tests/all.tcl
@@ -96,6 +98,12 @@ signoff: all
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# LAYOUT RULES
+# LU.b and the wide-metal space rules on the drawn amplifier, measured by our own script.
+rules: layout
+	@test -f $(OTA_GDS) || { echo "rules: $(OTA_GDS) is missing (layout/ota.tcl draws it)" >&2; exit 1; }
+	$(PYTHON) tools/layout_rules.py $(OTA_GDS) ota
 
 clean:
 	rm -rf build
