@@ -43,3 +43,40 @@ slow_cold and 10 uA from 4.9e-9 V to 2.5 V). On the second cut the file was type
 v(xdut.xcff.1), which moved from about 1.2 V to 0.64 V, because the lead capacitor's plates had been
 swapped after that file was made. Why the earlier settle runs did not repeat has not been looked
 into.
+
+## Time reversal in the Icarus co-simulation
+
+With the second-cut amplifier, startup at tt and vin_ramp at tt with a 100 us ramp stopped with
+"time reversal (1.27e-09 -> 1.22e-09) in Icarus Shim VPI" (signoff sim, schematic). The clock's
+first edge fell in the first nanoseconds, and the solver then rejected a step and went back behind
+the time the co-simulation had reached. Fix: the clock starts 100 ns in, in every deck with the
+controller. The four vin_ramp cases at tt and slow_cold then ran to the end.
+
+## trim_hold read trim_done before its edge
+
+trim_kept read 0 at every corner although the code held: done_low_v was 0.099 V at the first point
+of the window. The window opened at $&done_at, which the control language writes with six digits,
+so it could fall before the edge of trim_done. Fix: the window opens 100 ns after done.
+
+## Start-up read 5 us after done
+
+The start-up bench read the trimmed output 5 us after done and took "within 1% for good" from a
+record that ended there, so a slow tail after done was not seen, and a record ending outside the
+band still gave a settling time under 50 us. It now runs to 51 us after en, the end of the
+settling row's window, or 5 us after done if that is later. Every clock edge dips vout by some
+15 mV for a few nanoseconds (the controller's edge charge on 100 pF and the pass device's
+response), so the 50 ns after each edge are left out of the band test. Without that, the last
+edge of the record set the settling time whatever vout did. The cost is about 30% more transient
+in each start-up run.
+
+## Strobes counted from power-up
+
+In the start-up at tt with no load, cmp_clk rose above 0.6 V at 0.35 us while VIN was still
+rising, and the bench took that glitch for the first strobe (strobe1_v 0.38 V). Strobes now count
+from the release of rst_n.
+
+## Code sweep slot
+
+With 6 us a code, the sweep read vout 4.5 us after the load pulse, before it had settled, and gave
+code 17 (first cut) and, on the second cut, code 17 with one step down. With 12 us a code it gives
+code 16 and no step down at tt (signoff sim code_sweep, schematic).
