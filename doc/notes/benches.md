@@ -64,8 +64,8 @@ The start-up bench read the trimmed output 5 us after done and took "within 1% f
 record that ended there, so a slow tail after done was not seen, and a record ending outside the
 band still gave a settling time under 50 us. It now runs to 51 us after en, the end of the
 settling row's window, or 5 us after done if that is later. Every clock edge dips vout by some
-15 mV for a few nanoseconds (the controller's edge charge on 100 pF and the pass device's
-response), so the 50 ns after each edge are left out of the band test. Without that, the last
+15 mV for a few nanoseconds, where the bench's edge charge of 0.45 pC alone would give 4.5 mV on
+100 pF; the rest is not traced. The 50 ns after each edge are left out of the band test. Without that, the last
 edge of the record set the settling time whatever vout did. The cost is about 30% more transient
 in each start-up run.
 
