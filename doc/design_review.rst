@@ -138,6 +138,23 @@ specification, the architecture and the locked rows. A second review of the plan
      - Bench ``divider`` at every corner with the trim mux, comparator and sink as neighbours
        (row ``fix_ratio``, -0.0044% at tt). Bench ``code_sweep`` at tt gives code 16 with no
        step down (rows ``code_static`` and ``code_monotonic``).
+   * - R7
+     - The trimmed error at three sigma over the start-up samples reached the 1% limit.
+     - serious
+     - None aimed at it; the second cut's faster settling and the later read of the trimmed
+       output lowered the spread.
+     - Row ``trim_error`` with 10 samples at each corner, and stretch rows ``trim_error_sigma`` and
+       ``trim_error_3sigma``. Over the 30 samples of a clean clone's CI run on the schematic
+       the error has a mean of 0.24% and a sigma of 0.12% (worst 0.49%), so mean plus three sigma
+       is 0.60%. ``make comparator_seeds`` records the comparator's offset sigma (finding 8).
+   * - R8
+     - CI time: 21 min 50 s and 146 CPU-minutes on 8 cores before extracted runs were added; a
+       2-core machine must still finish within 120 minutes.
+     - serious
+     - No sample count or grid point was cut. The start-up runs grew by about 30% with the later
+       read, and the code sweep doubled.
+     - The README records the whole CI's wall time and CPU time with a table of the CPU time of
+       each bench.
    * - R9
      - The phase-margin script was tested only on responses that its test computes, so the sign
        of i(vinject) in a real ngspice run was never checked.

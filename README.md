@@ -38,60 +38,94 @@ StrongARM comparator, which sees a fixed tap against the 0.6 V reference, flips.
 
 ## Status
 
-This is the first cut: every block of the plan is a hand-sized transistor netlist on the kit's
+This is the second cut. Every block of the plan is a hand-sized transistor netlist on the kit's
 sg13g2 devices, and the trim controller runs inside ngspice through d_cosim. The error amplifier is
-also drawn (layout/ota.tcl, built by `make layout`); it passes the kit's DRC deck and LVS, and the
-benches that hold it now simulate its extracted layout (amplifier layout notes). The figures below were
-taken before it was drawn and come from the schematic (with the kit's junction areas and estimated
-wire loads). The real-number model, the controller's own bench, reset test and flow, our rule script
-for LU.b and wide metal, and the datasheet are not built yet; they, and every row not met, are
-listed in signoff/pending.
+drawn (layout/ota.tcl, built by `make layout`). It passes the kit's DRC deck and LVS, our own rule
+script for LU.b and wide metal finds no violation, and the load-step benches simulate its
+extracted layout (amplifier layout notes). The amplifier now runs each branch at three times the
+first cut's current, with a 10 pF lead capacitor across the divider's upper run (amplifier notes,
+Second cut of the amplifier).
+
+Every locked row that is built is met except phase_margin (24.3 degrees against 35). The gate-drive
+rows of the plan, the real-number model, the controller's own bench, reset test and flow, two of
+the planted faults and the datasheet are not met or not built yet. They are listed in
+signoff/pending, which CI prints.
 
 ## Results
 
-All figures are from the schematic (the amplifier was not drawn yet), worst case over the row's corners
-and mismatch samples. Run A is `signoff run signoff/ambro.toml` on this design, 44 min 28 s on
-8 cores; run B is `signoff sim signoff/ambro.toml code_sweep --corner tt` after the code-sweep deck
-was mended (run A's code sweep stopped early, see the bench notes). CI repeats both in its
-own `signoff run`.
+Run T is `.ci/run` on a clean clone of the second cut before the amplifier's layout was merged,
+so every figure in it is from the schematic (with the kit's junction areas and estimated wire
+loads), worst case over the row's corners and mismatch samples. Run E is the load step on the
+extracted amplifier at each corner with nominal devices (`signoff sim signoff/ambro.toml
+load_step --samples 0` with the layout key). CI repeats all of them in its own `signoff run`, with
+the load-step rows on the extracted amplifier.
 
 | Row | Limit | Figure (worst) | Where | Run | Status |
 |---|---|---|---|---|---|
-| vout_typical | at most 1% | 0.177% | tt | A | met |
-| vout_corners | at most 1% | 0.177% | tt (3 corners) | A | met |
-| trim_error | at most 1% | 0.709% | tt, sample 1 (30 runs) | A | met |
-| vout_noload | at most 1% | 0.057% | fast_hot | A | met |
-| settle_time | at most 50 us | 38.2 us | slow_cold, sample 8 | A | met |
-| undershoot | at most 200 mV | 213.6 mV | fast_hot, sample 2 | A | pending |
-| overshoot | at most 200 mV | 249.2 mV | fast_hot, sample 3 | A | pending |
-| phase_margin | at least 35 deg | -1.3 deg | slow_cold, 30 nF, 10 uA | A | pending (87 of 216 points met) |
-| bias_startup | at most 10 us | 0.86 us | slow_cold | A | met |
-| line_regulation | at most 0.5% | 0.015% | fast_hot, sample 1 | A | met |
-| psrr | at least 40 dB | 48.2 dB | slow_cold, sample 3 | A | met |
-| iq | at most 40 uA | 11.1 uA | tt, sample 5 | A | met |
-| iq_stretch (stretch) | at most 20 uA | 11.1 uA | tt, sample 5 | A | met |
-| undershoot_stretch (stretch) | at most 120 mV | 213.6 mV | fast_hot, sample 2 | A | missed, gates nothing |
-| pretrim_error (reported) | none | 0.038% | 3 corners | A | reported |
+| vout_typical | at most 1% | 0.143% | tt | T | met |
+| vout_corners | at most 1% | 0.222% | slow_cold | T | met |
+| trim_error | at most 1% | 0.487% | slow_cold, sample 4 (30 runs) | T | met |
+| vout_noload | at most 1% | 0.281% | fast_hot | T | met |
+| settle_time | at most 50 us | 41.1 us | fast_hot, sample 2 | T | met |
+| undershoot (schematic) | at most 200 mV | 126.0 mV | fast_hot, sample 2 | T | met |
+| overshoot (schematic) | at most 200 mV | 130.7 mV | fast_hot, sample 2 | T | met |
+| undershoot (extracted, nominal) | at most 200 mV | 139.9 mV | fast_hot | E | met |
+| overshoot (extracted, nominal) | at most 200 mV | 134.7 mV | fast_hot | E | met |
+| phase_margin | at least 35 deg | 24.3 deg | slow_cold, 30 nF, 10 uA | T | pending (143 of 216 points met) |
+| bias_startup | at most 10 us | 0.86 us | slow_cold | T | met |
+| line_regulation | at most 0.5% | 0.036% | slow_cold, sample 5 | T | met |
+| psrr | at least 40 dB | 43.4 dB | slow_cold, sample 3 | T | met |
+| iq | at most 40 uA | 32.2 uA | tt, sample 5 | T | met |
+| iq_stretch (stretch) | at most 20 uA | 32.2 uA | tt, sample 5 | T | missed, gates nothing |
+| undershoot_stretch (stretch) | at most 120 mV | 126.0 mV | fast_hot, sample 2 | T | missed, gates nothing |
+| pretrim_error (reported) | none | 1.04% | tt | T | reported |
 | model_agreement, logic_bench, logic_reset, flow_* | | not built | | | pending |
-| code_nominal (own) | 16 | 16 | tt | A | met |
-| trim_half_step (own) | at most 0.2% | 0.177% | tt | A | met |
-| noload_trim_error (own) | at most 1% | 8.46% | tt, no load | A | pending |
-| startup_peak (own) | at most 1.32 V | 1.574 V | fast_hot | A | pending |
-| vout_at_reset (own) | at least 1 V | 1.149 V | slow_cold | A | met |
-| trim_kept (own) | 1 | 1 | all 3 corners | A | met |
-| ramp_peak (own) | at most 1.32 V | 1.517 V | slow_cold, 1 us ramp | A | pending |
-| ramp_trim_error (own) | at most 1% | 0.246% | slow_cold, 100 us ramp | A | met |
-| cmp_trip_up (own) | within 1 mV | +0.125 mV | tt | A | met |
-| cmp_trip_down (own) | within 1 mV | -0.125 mV | tt and fast_hot | A | met |
-| psrr_open (own, reported) | none | -0.94 dB | tt | A | reported |
-| code_static (own) | 16 | 17 | tt | B | pending |
-| code_monotonic (own) | no step down | 0 | tt | B | met |
+| code_nominal (own) | 16 | 16 | tt | T | met |
+| trim_half_step (own) | at most 0.2% | 0.143% | tt | T | met |
+| noload_trim_error (own) | at most 1% | 0.043% | tt, no load | T | met |
+| startup_peak (own) | at most 1.32 V | 1.236 V | fast_hot | T | met |
+| vout_at_reset (own) | at least 1 V | 1.072 V | slow_cold | T | met |
+| trim_kept (own) | 1 | 1 | all 3 corners | T | met |
+| ramp_peak (own) | at most 1.32 V | 1.243 V | tt, 1 us ramp | T | met |
+| ramp_trim_error (own) | at most 1% | 0.466% | tt, 100 us ramp | T | met |
+| cmp_trip_up (own) | within 1 mV | +0.125 mV | tt | T | met |
+| cmp_trip_down (own) | within 1 mV | -0.125 mV | tt | T | met |
+| code_static (own) | 16 | 16 | tt | T | met |
+| code_monotonic (own) | no step down | 0 | tt | T | met |
+| fix_ratio (own) | within 0.05% | -0.0044% | tt | T | met |
+| drive_sink (own) | at least 200 uA | 9.2 uA | slow_cold | T | pending |
+| drive_source (own) | at least 200 uA | 7.7 uA | slow_cold | T | pending |
+| drive_coupled_sink, drive_coupled_source (reported) | none | 21.9 uA, 17.2 uA | tt | T | reported |
+| ota_iq (own, amplifier alone) | at most 8 uA | 25.2 uA | tt, extracted | signoff run signoff/ota.toml | pending |
 
-Wall times (design review finding 10): one slow_cold startup run took 238 s with eight runs in
-parallel on 8 cores (run A); run A as a whole took 44 min 28 s, against the 30 minutes that CI aims
-at. CI itself (`.ci/run` on a clean clone with an empty HOME, after run B's deck change) took
-43 min 24 s, ended in SIGNOFF OPEN with every failure on the pending list, and printed the same
-figures as runs A and B.
+Over the 30 start-up samples of run T the trimmed error has a mean of 0.24% and a sigma of 0.12%,
+so mean plus three sigma is 0.60%. The comparator's offset sigma over 30 seeds is 1.62 mV at tt
+and 1.97 mV at fast_hot (`make comparator_seeds`, schematic), over the 1 mV it was sized for.
+
+## CI time
+
+Run T took 28 min 22 s of wall time and 160 CPU-minutes (user time) on 8 cores, while other jobs
+of ours shared the machine. The table gives, for each bench, the sum of the wall times of its
+ngspice runs in run T (each run is one thread, so this is close to its CPU time, inflated by the
+sharing).
+
+| Bench | Runs | Seconds |
+|---|---|---|
+| startup | 34 | 6292 |
+| iq | 8 | 1188 |
+| vin_ramp | 4 | 1114 |
+| load_step | 15 | 733 |
+| line | 15 | 562 |
+| loop | 216 | 561 |
+| drive | 3 | 435 |
+| trim_hold | 3 | 262 |
+| comparator | 2 | 222 |
+| code_sweep | 1 | 87 |
+| psrr | 16 | 30 |
+| bias | 3 | 9 |
+| divider | 3 | 2 |
+
+On a 2-core machine the same work needs about 80 minutes of simulation, inside CI's 120 minutes.
 
 ## Use
 
@@ -106,11 +140,17 @@ configuration in signoff/):
     make test
 
 Our own measure of LU.b and the wide-metal space rules on the drawn amplifier (build/layout/ota.gds,
-not drawn yet, so the target fails for now):
+which `make layout` draws; `make test` runs it):
 
     make rules
 
-They need the machine's tools: ngspice 45 with its Icarus bridge (d_cosim), Icarus Verilog 13, Tcl 8.6,
+Runs recorded outside CI, each writing its log to build/runs/ (crossings notes):
+
+    make crossings JOBS=4        # each block's shortest bench at the crossed corners
+    make comparator_seeds        # comparator offset over 30 seeds at tt and fast_hot, about an hour
+    make slow_trim               # start-up with slow_trim high and 1 uF on the board
+
+They need the machine's tools: ngspice 45 with its Icarus bridge (d_cosim), Icarus Verilog 13, Tcl 8.6, Magic 8.3,
 a Python 3 with the klayout module (`$PYTHON_EXE`, else python3), the IHP SG13G2 kit under `$PDK_ROOT`,
 and `signoff`, the project's sign-off command. Only a run that
 ends in `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failures that are all
@@ -122,8 +162,9 @@ listed in signoff/pending, which CI prints.
 |---|---|
 | spice/ | one hand-written subcircuit a block, the analog level (ambro_analog.spice) and the top level with the controller (ambro.spice); divider.spice and trim_mux.spice are typed out by tools/gen_divider.tcl |
 | rtl/ | trim_ctrl.sv, the trim controller |
+| layout/ | ota.tcl, the Magic script that draws the error amplifier |
 | benches/ | ngspice decks, one for each figure |
 | signoff/ | the sign-off configuration, the specification's locked rows and the pending list |
-| tools/ | the netlist generator, the phase-margin measurement and the layout rule script |
+| tools/ | the netlist generators, the phase-margin measurement, the layout rule script and the layout's GDS and picture steps |
 | tests/ | unit tests of the measurements, planted faults and their cases |
-| doc/ | the design review table and design notes |
+| doc/ | the design review table, design notes and the layout picture |
