@@ -2,9 +2,10 @@
 
 These runs sit outside CI, because each takes from several minutes to an hour. Each is a make target
 that keeps what `signoff sim` printed, its exit status and its wall time in build/runs/TARGET.log.
-All figures below come from the schematic, since nothing is drawn yet. The crossings and the
-slow_trim start-up ran on the amplifier with K = 6, the 40 pF coupling capacitors and the series RC
-gate load. The comparator run does not hold the amplifier.
+All figures below come from the schematic. The crossings ran on the second-cut amplifier (three
+times the first cut's bias, Cc 4 pF, the 10 pF lead capacitor). The slow_trim start-up ran on the
+earlier K = 6 amplifier with the series RC gate load and has not been repeated on the second cut.
+The comparator run does not hold the amplifier.
 
 ## Comparator offset over 30 seeds
 
@@ -58,10 +59,10 @@ under Crossed corners.
 
 ## Crossed corners
 
-`make crossings` runs the bias, divider, comparator and start-up benches and the amplifier's four
-short benches (psrr, loop, line and load_step) once with nominal devices, at four corners that cross
-the ranges of the specification (benches/crossings.toml). The iq bench is added for vout_noload and
-the quiescent current. The start-up runs at 1 mA only.
+`make crossings JOBS=4` runs the bias, divider, comparator and start-up benches, the amplifier's
+four short benches (psrr, loop, line and load_step) and the iq bench once with nominal devices, at
+four corners that cross the ranges of the specification (benches/crossings.toml). The start-up
+runs at 1 mA only.
 
 | Corner | Process | VIN (V) | Temperature (C) | res, cap, hbt |
 |---|---|---|---|---|
@@ -79,68 +80,45 @@ on the board).
 |---|---|---|---|---|---|
 | bias_startup (us) | at most 10 | 0.73 | 0.83 | 0.79 | 0.80 |
 | fix_ratio (%) | within 0.05 | -0.0043 | -0.0038 | -0.0079 | -0.0010 |
-| crossing_psrr (dB) | at least 40 | no operating point | 43.6 | 45.4 | 40.6 |
-| crossing_phase_margin (deg) | at least 35 | no operating point | 37.3 | 37.3 | 45.2 |
-| crossing_line (%) | at most 0.5 | 0.013 | 0.004 | 0.014 | 0.005 |
-| crossing_undershoot (mV) | at most 200 | no operating point | 158.2 | 113.3 | 172.2 |
-| crossing_overshoot (mV) | at most 200 | no operating point | 225.5 | 175.3 | 227.2 |
+| crossing_psrr (dB) | at least 40 | no operating point | 47.3 | 48.6 | 43.2 |
+| crossing_phase_margin (deg) | at least 35 | no operating point | 35.2 | 35.6 | 35.5 |
+| crossing_line (%) | at most 0.5 | 0.026 | 0.001 | 0.010 | 0.017 |
+| crossing_undershoot (mV) | at most 200 | no operating point | 123.8 | 88.5 | 136.6 |
+| crossing_overshoot (mV) | at most 200 | no operating point | 128.2 | 103.5 | 142.0 |
 | cmp_trip_up, cmp_trip_down (mV) | within 1 | run stopped | +0.125, -0.125 | +0.125, -0.125 | +0.125, -0.125 |
-| vout_corners (%) | at most 1 | 1.56 | 0.75 | 0.29 | 0.69 |
-| final code | 16 at tt | 20 | 20 | 20 | 20 |
-| pretrim_error (%) | reported | 1.99 | 2.40 | 2.51 | 1.97 |
-| startup_peak (V) | at most 1.32 | 1.305 | 1.332 | 1.281 | 1.354 |
-| vout_at_reset (V) | at least 1.0 | 1.164 | 1.188 | 1.183 | 1.154 |
-| crossing_settle_time (us) | at most 50 | 38.2, not settled | 34.3 | 34.0 | 36.2 |
-| vout_noload (%) | at most 1 | 1.45 | run stopped | 1.56 | 0.93 |
-| crossing_iq (uA) | reported | 10.1 | run stopped | 12.2 | 16.7 |
+| vout_corners (%) | at most 1 | 0.32 | 0.10 | 0.17 | 0.21 |
+| final code | 16 at tt | 16 | 16 | 16 | 16 |
+| pretrim_error (%) | reported | 1.48 | 0.64 | 0.58 | 1.81 |
+| startup_peak (V) | at most 1.32 | 1.229 | 1.236 | 1.237 | 1.228 |
+| vout_at_reset (V) | at least 1.0 | 1.088 | 1.093 | 1.109 | 1.056 |
+| crossing_settle_time (us) | at most 50 | 43.9 | 36.1 | 36.6 | 42.4 |
+| vout_noload (%) | at most 1 | 0.058 | 0.247 | 0.063 | 0.262 |
+| crossing_iq (uA) | reported | 22.0 | 44.2 | 26.7 | 36.5 |
 
-Wall times on 2 cores were 2 s (divider), 7 s (bias), 85 s (load_step), 92 s (line), 158 s (psrr),
-226 s (startup), 238 s (comparator), 416 s (iq) and 444 s (loop). The make target ends in an error,
-because several benches missed a row or failed a run.
+Wall times on 4 cores were 1 s (divider), 6 s (bias), 31 s (line), 33 s (psrr), 104 s (comparator),
+150 s (iq), 154 s (loop), 164 s (load_step) and 193 s (startup). The make target ends in an error,
+because a run failed at slow_cold_high and the tt-only rows print as misses.
 
 The rows code_nominal and trim_half_step ask for code 16 and 0.2% at tt alone. They are printed at
-the crossings too, since a corner given to `signoff sim` replaces each row's own, and they miss
-there. They are not counted as misses of the crossings. For the same reason noload_trim_error is
-judged at 1 mA.
+the crossings too, since a corner given to `signoff sim` replaces each row's own, and trim_half_step
+misses there (0.32% at slow_cold_high). They are not counted as misses of the crossings. For the same
+reason noload_trim_error is judged at 1 mA.
 
 ### What missed
 
 - **No operating point at slow_cold_high.** The psrr, loop and load_step benches stop before any
-  figure, because gmin stepping, source stepping and the transient operating point all fail, with
-  NaN node voltages and warnings from the divider's resistors. We think this is the solver and not
-  the circuit, because the start-up bench starts and trims from zero at the same corner, and line,
-  which solves its operating point at 2.5 V and then ramps VIN to 3.6 V, regulates there. The first
-  guesses in benches/nodeset.inc are typed out at tt, slow_cold and fast_hot only (see the amplifier
-  notes, section Operating point of the whole core at full VIN), so at 3.6 V the benches take the
-  guesses of fast_hot. A scratch copy of the psrr run with the guesses of slow_cold failed in the
-  same way. Guesses typed out at this corner have not been tried.
+  figure, because gmin stepping, source stepping and the transient operating point all fail. The
+  start-up bench starts and trims from zero at the same corner, and line, which solves its
+  operating point at 2.5 V and then ramps VIN to 3.6 V, regulates there, so we think this is the
+  solver and not the circuit. The first guesses in benches/nodeset.inc are typed out at tt,
+  slow_cold and fast_hot only (amplifier notes, section Operating point of the whole core at full
+  VIN), so at 3.6 V the benches take the guesses of fast_hot. Guesses typed out at this corner
+  have not been tried.
 - **Comparator run stopped at slow_cold_high.** The transient stopped at 233 us, on the falling half
   of the sweep, with "timestep too small" at node xbias.enb. The cause is not found.
-- **iq run stopped at fast_hot_low.** The transient stopped at 142.8 us with "timestep too small" at
-  the bench's clock-gating switch, which follows trim_done. It has not been traced.
-- **Overshoot at the fast corners.** 225.5 mV at fast_hot_low and 227.2 mV at fast_hot_wcs, against
-  200 mV. It is the overshoot already open at fast_hot, where the gate is pulled back up slowly. The
-  amplifier with K = 6 does not bring it under the limit at either fast crossing.
-- **Trimmed error at slow_cold_high.** The output is 1.56% low 5 us after done, while vout was
-  1.2043 V at the last strobe. A scratch copy of that start-up run, with the record extended to 150
-  us after done, shows vout at 1.1887 V 5 us after done, 1.2004 V after 20 us, 1.2112 V after 100 us
-  and 1.2147 V after 150 us, still rising. The settle time of 38.2 us falls at the end of the 5 us
-  record, so it is not a settling.
-- **Output high with no load.** vout_noload reads 1.45% at slow_cold_high and 1.56% at
-  slow_cold_bcs, with vout at 1.2175 V and 1.2187 V.
-- **Start-up peak.** 1.332 V at fast_hot_low and 1.354 V at fast_hot_wcs, against 1.32 V. This is
-  the start-up overshoot already open at fast_hot.
+- **The quiescent current** is 44.2 uA at fast_hot_low. The iq limit of 40 uA is stated at the
+  typical corner, where it is met; this row is reported only.
 
-We think the slow tail after done, the code of 20 at every crossing and the high no-load output
-share one cause. The amplifier's gate load (0.5 MOhm with 90 pF) has a time constant of 45 us, which
-is ten times the 4.5 us that the search gives each bit. vout is still some 2% low at the first
-strobe. The search adds four codes to make up for it, and the output then drifts high once the tail
-has settled. The pretrim error of 2% at every crossing fits this, as does code 16 in the slow_trim
-run.
-
-The tail is there at tt too. A scratch copy of the start-up run at tt (1 mA, 100 pF, nominal
-devices), with the record extended to 150 us after done, ends on code 20 with vout at 1.2035 V 5 us
-after done, 1.2101 V after 50 us and 1.2170 V after 150 us, still rising. That is 1.41% high, while
-5 us after done, where the start-up bench takes its figure, it is 0.29% high. The rows
-that take the trimmed error from the start-up bench (vout_typical, vout_corners, trim_error) cannot
-see this tail.
+On the first-cut and K = 6 amplifiers the crossings also missed overshoot, the start-up peak and
+the trimmed error, the last from a 45 us tail of the series RC gate load that moved the search to
+code 20. The second cut has no such load, and the search ends on code 16 at every crossing.
