@@ -164,3 +164,60 @@ specification, the architecture and the locked rows. A second review of the plan
      - ``make unit``: test ``ngspice_two_pole`` reads 51.90 degrees at 782 kHz against the closed
        form, within 0.2 degrees and 1%, and fails when ngspice is missing. Test
        ``ngspice_break_as_loop_bench`` keeps the case deck's break equal to the loop bench's.
+
+Proposed gate buffer
+--------------------
+
+To close ``phase_margin`` (R5) and the gate drive (R4), a buffer between the amplifier's output
+and the pass gate was proposed: a sg13_hv_pmos source follower (40 um / 0.5 um) from out to the
+gate, a 4 uA pull-up to VIN with an adaptive part from a 1/1000 sense device of the pass (five
+times its current), and Cc moved from the gate to out. It adds a stage and a local loop, so it was
+reviewed on paper first, against the specification and the plan only, with assumed device values
+(KP 30 uA/V2, body factor 0.5 V^0.5, lowest out level 0.35 V). It is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Finding
+     - Severity
+     - Fix asked for
+     - Test asked for
+   * - B1
+     - The follower places the gate one VSG (about 1.2 V at 104 uA) above out, so for a gate at
+       0.8 V (20 mA, slow_cold, 2.5 V) out would have to sit near -0.4 V. With out at its floor
+       the pass carries about 0.1 mA. tt hides this.
+     - fatal
+     - Drop the follower. Either a gate RC with a time constant of 1 us or less, whose doublet
+       settles within a bit of the search, or a buffer that does not shift the level up (an NMOS
+       common-source stage with a PMOS diode load), each with a fresh review.
+     - DC sweep at slow_cold, 2.5 V, 20 mA.
+   * - B2
+     - The high-impedance node moves to out with Cc, and at 40 to 200 kHz it is an integrator
+       either way, so the margin gains only a few degrees against the 10.7 needed. A new loop
+       (out, gate, pass, vout, Cc) crosses near 55 MHz at 20 mA with the follower's pole near
+       30 MHz, about 29 degrees at no board capacitor.
+     - serious
+     - Raise the follower's current at heavy load to a gm of 2.6 mS or more (worsens B1).
+     - Loop bench at the three loads with no board capacitor.
+   * - B3
+     - The follower needs no bias: at en, before bias is up, it pulls the gate to about 0.8 V and
+       vout heads for VIN. With en low and out at rest low it conducts against the gate pull-up.
+     - serious
+     - Pull out to VIN while en is low and until bias is up.
+     - Start-up at fast_hot, 3.6 V: peak vout and the VIN current with en low.
+   * - B4
+     - The pass device's gate capacitance to VIN no longer helps the gate track VIN; out has about
+       0.1 pF to VIN against 4 pF to vout, which may cost several dB of PSRR against a 3.4 dB
+       margin.
+     - serious
+     - About 3 pF from out to VIN.
+     - PSRR at every corner with samples.
+   * - B5
+     - The adaptive pull-up is negative feedback with a loop gain of 0.31 at 20 mA, so it cannot
+       latch or ring; the overshoot is set by how fast out slews (about 2.4 V/us), little better
+       than now; the extra quiescent current is about 4.5 uA, near 35 uA in all at tt.
+     - minor
+     - None.
+     - Load step and iq at every corner.
