@@ -106,8 +106,10 @@ points of the grid (loop bench, nominal devices); the worst point is given.
    mux tree's last switching hold fb 9 mV high for several microseconds, so it was moved.
 
 The remaining 10 degrees need the gate node's impedance lowered in the middle of the range
-without a slow doublet, which a buffer stage between the amplifier and the pass gate would do.
-That adds a stage, so it goes to an architecture review first. The row stays pending.
+without a slow doublet. A source-follower buffer between the amplifier and the pass gate was
+reviewed on paper and is not built, because it cannot bring the gate down to 0.8 V at slow_cold
+and 2.5 V (design review, Proposed gate buffer). The review points to a gate RC with a time
+constant of 1 us or less, or a buffer that does not shift the level up. The row stays pending.
 
 ## Settling after done
 
