@@ -46,8 +46,8 @@ specification, the architecture and the locked rows. A second review of the plan
      - serious
      - 100 uA search sink enabled by load; slow_trim tie-off with 1024 cycles a bit.
      - Row ``noload_trim_error``: startup at tt with no load. ``make slow_trim``: startup at tt
-       with slow_trim high and 1 uF on the board ends on code 16 with 0.205% error, a 1.252 V peak
-       and 1.097 V at the release of rst_n (rows ``slow_trim_code``, ``slow_trim_error``,
+       with slow_trim high and 1 uF on the board ends on code 16 with 0.118% error, a 1.245 V peak
+       and 1.095 V at the release of rst_n (second-cut amplifier) (rows ``slow_trim_code``, ``slow_trim_error``,
        ``slow_trim_peak`` and ``slow_trim_reset``, all met).
    * - 6
      - Nothing brought the phase margin to 35 degrees.

@@ -3,9 +3,9 @@
 These runs sit outside CI, because each takes from several minutes to an hour. Each is a make target
 that keeps what `signoff sim` printed, its exit status and its wall time in build/runs/TARGET.log.
 All figures below come from the schematic. The crossings ran on the second-cut amplifier (three
-times the first cut's bias, Cc 4 pF, the 10 pF lead capacitor). The slow_trim start-up ran on the
-earlier K = 6 amplifier with the series RC gate load and has not been repeated on the second cut.
-The comparator run does not hold the amplifier.
+times the first cut's bias, Cc 4 pF, the 10 pF lead capacitor), and so did the slow_trim
+start-up, which the notes compare with its run on the earlier K = 6 amplifier. The comparator run
+does not hold the amplifier.
 
 ## Comparator offset over 30 seeds
 
@@ -34,28 +34,25 @@ is 1.02% of 1.2 V and more than the whole 1% budget of trim_error. Note that tri
 
 `make slow_trim` runs benches/slow_trim.sp once at tt with nominal devices. It is the start-up bench
 with slow_trim high (1024 clock cycles a bit), a 1 mA load, 100 pF on chip and 1 uF on the board
-through 0.2 Ohm and an ESR of 20 mOhm. The record runs 50 us past done.
+through 0.2 Ohm and an ESR of 20 mOhm. The record runs 50 us past done. On the second-cut amplifier
+it took 1027 s on one core.
 
-| Figure | Limit | Value |
-|---|---|---|
-| final code (slow_trim_code) | 16 | 16 |
-| trimmed error (slow_trim_error) | at most 1% | 0.205% |
-| vout peak (slow_trim_peak) | at most 1.32 V | 1.252 V |
-| vout at the release of rst_n (slow_trim_reset) | at least 1.0 V | 1.097 V |
-| settle time (slow_trim_settle) | reported | 2579 us |
+| Figure | Limit | Second cut | K = 6 amplifier with the RC gate load |
+|---|---|---|---|
+| final code (slow_trim_code) | 16 | 16 | 16 |
+| trimmed error (slow_trim_error) | at most 1% | 0.118% | 0.205% |
+| vout peak (slow_trim_peak) | at most 1.32 V | 1.245 V | 1.252 V |
+| vout at the release of rst_n (slow_trim_reset) | at least 1.0 V | 1.095 V | 1.097 V |
+| settle time (slow_trim_settle) | reported | 2578 us | 2579 us |
 
-Every row is met. Done comes 2579 us after enable, and vout stays within 1% from then to the end of
-the record, so the settle time is the search time. The run took 1057 s on one core.
+Every row is met. Done comes 2578 us after enable, and vout stays within 1% from then to the end of
+the record, so the settle time is the search time.
 
 The loop bench's board network also holds a 1 nH trace. With it, the run had not reached 250 us
 after 23 minutes and was stopped. We think the trace and the 100 pF on chip ring near 500 MHz with a
 Q of about 14 at every clock edge, which keeps the time step short. A scratch copy without the trace
 reached 250 us in 4 minutes, so the bench leaves the trace out. It has no part in a trial that
 settles over 512 us.
-
-With 512 us a bit the search at tt ends on code 16. The 100 pF start-up, with 4.5 us a bit, ends on
-code 20 at every crossing (it was not run at tt for these notes). This fits the slow tail described
-under Crossed corners.
 
 ## Crossed corners
 
