@@ -42,7 +42,9 @@ cload vout 0 100p
 
 .control
 save v(vout) v(xdut.fix) v(vref) v(xdut.load)
-tran 5n 404u 0 50n
+* Steps of at most 20 ns: with the extracted amplifier and 50 ns, the run
+* stopped at ready with "timestep too small" at vref.
+tran 5n 404u 0 20n
 
 * A run that stopped early reads no code.
 let end_at = time[length(time) - 1]

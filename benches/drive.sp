@@ -40,7 +40,7 @@ ckick kick vout 10n
 
 .control
 save v(vout) v(gate) i(vsense) v(xdut.load)
-tran 2n 90u
+tran 5n 90u 0 20n
 
 let end_at = time[length(time) - 1]
 if end_at < 89.9u

@@ -80,3 +80,14 @@ from the release of rst_n.
 With 6 us a code, the sweep read vout 4.5 us after the load pulse, before it had settled, and gave
 code 17 (first cut) and, on the second cut, code 17 with one step down. With 12 us a code it gives
 code 16 and no step down at tt (signoff sim code_sweep, schematic).
+
+## Step limits with the extracted amplifier
+
+In the first CI run with the amplifier's layout key, the code sweep at tt stopped at 8.2 us, when
+ready releases the gate, with "timestep too small" at vref, and the drive bench at fast_hot ran
+for over 15 minutes where tt took 3. The code sweep now limits its steps to 20 ns (it was 50 ns)
+and runs to the end in 159 s at tt with code 16 and no step down. The drive bench's steps were
+limited to 2 ns by its print step; they are now 20 ns at most, which runs all three corners in
+78 CPU-seconds. At tt the gate currents moved from 9.11 uA and 7.89 uA to 9.29 uA and 8.11 uA on a
+50 mV step, and from 16.46 uA and 13.60 uA to 16.45 uA and 13.60 uA through C1 and C2 (extracted
+amplifier, nominal devices).
