@@ -112,7 +112,7 @@ specification, the architecture and the locked rows. A second review of the plan
        cascodes. The peak gate current is still 8 to 10 uA, which three attempts did not raise
        much; the load-step and start-up rows are met with it.
      - Bench ``drive`` (rows ``drive_sink`` and ``drive_source``, pending at 9.2 uA and 7.7 uA at
-       slow_cold; ``drive_coupled_sink`` and ``drive_coupled_source`` reported). Rows
+       slow_cold on the schematic, 9.0 uA and 7.4 uA with the extracted amplifier; ``drive_coupled_sink`` and ``drive_coupled_source`` reported). Rows
        ``undershoot`` and ``overshoot`` with samples at every corner, ``startup_peak``,
        ``ramp_peak`` and ``noload_trim_error``.
    * - R5
@@ -144,9 +144,10 @@ specification, the architecture and the locked rows. A second review of the plan
      - None aimed at it; the second cut's faster settling and the later read of the trimmed
        output lowered the spread.
      - Row ``trim_error`` with 10 samples at each corner, and stretch rows ``trim_error_sigma`` and
-       ``trim_error_3sigma``. Over the 30 samples of a clean clone's CI run on the schematic
-       the error has a mean of 0.24% and a sigma of 0.12% (worst 0.49%), so mean plus three sigma
-       is 0.60%. ``make comparator_seeds`` records the comparator's offset sigma (finding 8).
+       ``trim_error_3sigma``. Over the 30 samples of a clean clone's CI run of commit 718ee89
+       (extracted amplifier) the error has a mean of 0.24% and a sigma of 0.15% (worst 0.55%), so
+       mean plus three sigma is 0.69%. ``make comparator_seeds`` records the comparator's offset
+       sigma (finding 8).
    * - R8
      - CI time: 21 min 50 s and 146 CPU-minutes on 8 cores before extracted runs were added; a
        2-core machine must still finish within 120 minutes.
@@ -154,7 +155,8 @@ specification, the architecture and the locked rows. A second review of the plan
      - No sample count or grid point was cut. The start-up runs grew by about 30% with the later
        read, and the code sweep doubled.
      - The README records the whole CI's wall time and CPU time with a table of the CPU time of
-       each bench.
+       each bench: 17 min 35 s and 127 CPU-minutes on 8 cores for a clean clone of commit 718ee89,
+       about 65 minutes of simulation on 2 cores.
    * - R9
      - The phase-margin script was tested only on responses that its test computes, so the sign
        of i(vinject) in a real ngspice run was never checked.

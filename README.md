@@ -53,79 +53,76 @@ signoff/pending, which CI prints.
 
 ## Results
 
-Run T is `.ci/run` on a clean clone of the second cut before the amplifier's layout was merged,
-so every figure in it is from the schematic (with the kit's junction areas and estimated wire
-loads), worst case over the row's corners and mismatch samples. Run E is the load step on the
-extracted amplifier at each corner with nominal devices (`signoff sim signoff/ambro.toml
-load_step --samples 0` with the layout key). CI repeats all of them in its own `signoff run`, with
-the load-step rows on the extracted amplifier.
+Run C is `.ci/run` on a clean clone of commit 718ee89, with an empty HOME. Every bench that holds
+the error amplifier simulates its extracted layout; the other blocks are schematics with the kit's
+junction areas and estimated wire loads. Figures are the worst case over the row's corners and
+mismatch samples.
 
-| Row | Limit | Figure (worst) | Where | Run | Status |
-|---|---|---|---|---|---|
-| vout_typical | at most 1% | 0.143% | tt | T | met |
-| vout_corners | at most 1% | 0.222% | slow_cold | T | met |
-| trim_error | at most 1% | 0.487% | slow_cold, sample 4 (30 runs) | T | met |
-| vout_noload | at most 1% | 0.281% | fast_hot | T | met |
-| settle_time | at most 50 us | 41.1 us | fast_hot, sample 2 | T | met |
-| undershoot (schematic) | at most 200 mV | 126.0 mV | fast_hot, sample 2 | T | met |
-| overshoot (schematic) | at most 200 mV | 130.7 mV | fast_hot, sample 2 | T | met |
-| undershoot (extracted, nominal) | at most 200 mV | 139.9 mV | fast_hot | E | met |
-| overshoot (extracted, nominal) | at most 200 mV | 134.7 mV | fast_hot | E | met |
-| phase_margin | at least 35 deg | 24.3 deg | slow_cold, 30 nF, 10 uA | T | pending (143 of 216 points met) |
-| bias_startup | at most 10 us | 0.86 us | slow_cold | T | met |
-| line_regulation | at most 0.5% | 0.036% | slow_cold, sample 5 | T | met |
-| psrr | at least 40 dB | 43.4 dB | slow_cold, sample 3 | T | met |
-| iq | at most 40 uA | 32.2 uA | tt, sample 5 | T | met |
-| iq_stretch (stretch) | at most 20 uA | 32.2 uA | tt, sample 5 | T | missed, gates nothing |
-| undershoot_stretch (stretch) | at most 120 mV | 126.0 mV | fast_hot, sample 2 | T | missed, gates nothing |
-| pretrim_error (reported) | none | 1.04% | tt | T | reported |
-| model_agreement, logic_bench, logic_reset, flow_* | | not built | | | pending |
-| code_nominal (own) | 16 | 16 | tt | T | met |
-| trim_half_step (own) | at most 0.2% | 0.143% | tt | T | met |
-| noload_trim_error (own) | at most 1% | 0.043% | tt, no load | T | met |
-| startup_peak (own) | at most 1.32 V | 1.236 V | fast_hot | T | met |
-| vout_at_reset (own) | at least 1 V | 1.072 V | slow_cold | T | met |
-| trim_kept (own) | 1 | 1 | all 3 corners | T | met |
-| ramp_peak (own) | at most 1.32 V | 1.243 V | tt, 1 us ramp | T | met |
-| ramp_trim_error (own) | at most 1% | 0.466% | tt, 100 us ramp | T | met |
-| cmp_trip_up (own) | within 1 mV | +0.125 mV | tt | T | met |
-| cmp_trip_down (own) | within 1 mV | -0.125 mV | tt | T | met |
-| code_static (own) | 16 | 16 | tt | T | met |
-| code_monotonic (own) | no step down | 0 | tt | T | met |
-| fix_ratio (own) | within 0.05% | -0.0044% | tt | T | met |
-| drive_sink (own) | at least 200 uA | 9.2 uA | slow_cold | T | pending |
-| drive_source (own) | at least 200 uA | 7.7 uA | slow_cold | T | pending |
-| drive_coupled_sink, drive_coupled_source (reported) | none | 21.9 uA, 17.2 uA | tt | T | reported |
-| ota_iq (own, amplifier alone) | at most 8 uA | 25.2 uA | tt, extracted | signoff run signoff/ota.toml | pending |
+| Row | Limit | Figure (worst) | Where | Status |
+|---|---|---|---|---|
+| vout_typical | at most 1% | 0.143% | tt | met |
+| vout_corners | at most 1% | 0.223% | slow_cold | met |
+| trim_error | at most 1% | 0.551% | fast_hot, sample 3 (30 runs) | met |
+| vout_noload | at most 1% | 0.279% | fast_hot | met |
+| settle_time | at most 50 us | 49.1 us | fast_hot, sample 3 | met |
+| undershoot | at most 200 mV | 141.9 mV | fast_hot, sample 3 | met |
+| overshoot | at most 200 mV | 138.3 mV | fast_hot, sample 3 | met |
+| phase_margin | at least 35 deg | 24.3 deg | slow_cold, 30 nF, 10 uA | pending (117 of 216 points met) |
+| bias_startup | at most 10 us | 0.86 us | slow_cold | met |
+| line_regulation | at most 0.5% | 0.035% | slow_cold, sample 5 | met |
+| psrr | at least 40 dB | 44.3 dB | slow_cold, sample 2 | met |
+| iq | at most 40 uA | 29.8 uA | tt, sample 4 | met |
+| iq_stretch (stretch) | at most 20 uA | 29.8 uA | tt, sample 4 | missed, gates nothing |
+| undershoot_stretch (stretch) | at most 120 mV | 141.9 mV | fast_hot, sample 3 | missed, gates nothing |
+| model_agreement, logic_bench, logic_reset, flow_* | | not built | | pending |
+| code_nominal (own) | 16 | 16 | tt | met |
+| trim_half_step (own) | at most 0.2% | 0.143% | tt | met |
+| noload_trim_error (own) | at most 1% | 0.154% | tt, no load | met |
+| startup_peak (own) | at most 1.32 V | 1.235 V | fast_hot | met |
+| vout_at_reset (own) | at least 1 V | 1.069 V | slow_cold | met |
+| trim_kept (own) | 1 | 1 | all 3 corners | met |
+| ramp_peak (own) | at most 1.32 V | 1.234 V | tt, 1 us ramp | met |
+| ramp_trim_error (own) | at most 1% | 0.467% | tt, 100 us ramp | met |
+| cmp_trip_up (own) | within 1 mV | +0.125 mV | tt | met |
+| cmp_trip_down (own) | within 1 mV | -0.125 mV | tt | met |
+| code_static (own) | 16 | 16 | tt | met |
+| code_monotonic (own) | no step down | 0 | tt | met |
+| fix_ratio (own) | within 0.05% | -0.0044% | tt | met |
+| drive_sink (own) | at least 200 uA | 9.0 uA | slow_cold | pending |
+| drive_source (own) | at least 200 uA | 7.4 uA | slow_cold | pending |
+| ota_iq (own, amplifier alone, signoff/ota.toml) | at most 8 uA | 25.2 uA | tt | pending |
 
-Over the 30 start-up samples of run T the trimmed error has a mean of 0.24% and a sigma of 0.12%,
-so mean plus three sigma is 0.60%. The comparator's offset sigma over 30 seeds is 1.62 mV at tt
-and 1.97 mV at fast_hot (`make comparator_seeds`, schematic), over the 1 mV it was sized for.
+The amplifier's layout passes the kit's DRC deck and LVS in the same run (signoff/ota.toml), and
+both planted faults are caught: the cut bias start-up by bias_startup, and the narrowed Metal3
+track pitch by our rule script. Over the 30 start-up samples the trimmed error has a mean of 0.24%
+and a sigma of 0.15%, so mean plus three sigma is 0.69%. The comparator's offset sigma over 30
+seeds is 1.62 mV at tt and 1.97 mV at fast_hot (`make comparator_seeds`, schematic), over the
+1 mV it was sized for. The margin and crossover at every point of the grid, on the schematic,
+are in the loop notes.
 
 ## CI time
 
-Run T took 28 min 22 s of wall time and 160 CPU-minutes (user time) on 8 cores, while other jobs
-of ours shared the machine. The table gives, for each bench, the sum of the wall times of its
-ngspice runs in run T (each run is one thread, so this is close to its CPU time, inflated by the
-sharing).
+Run C took 17 min 35 s of wall time and 127 CPU-minutes (user time) on 8 cores. The table gives,
+for each bench, the sum of the wall times of its ngspice runs (each run is one thread on an
+otherwise idle core, so this is close to its CPU time).
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| startup | 34 | 6292 |
-| iq | 8 | 1188 |
-| vin_ramp | 4 | 1114 |
-| load_step | 15 | 733 |
-| line | 15 | 562 |
-| loop | 216 | 561 |
-| drive | 3 | 435 |
-| trim_hold | 3 | 262 |
-| comparator | 2 | 222 |
-| code_sweep | 1 | 87 |
-| psrr | 16 | 30 |
-| bias | 3 | 9 |
-| divider | 3 | 2 |
+| startup | 34 | 3169 |
+| iq | 8 | 1176 |
+| line | 15 | 746 |
+| load_step | 15 | 700 |
+| loop | 216 | 592 |
+| vin_ramp | 4 | 491 |
+| trim_hold | 3 | 270 |
+| comparator | 2 | 219 |
+| code_sweep | 1 | 162 |
+| drive | 3 | 70 |
+| psrr | 16 | 35 |
+| bias | 3 | 8 |
+| divider | 3 | 1 |
 
-On a 2-core machine the same work needs about 80 minutes of simulation, inside CI's 120 minutes.
+On a 2-core machine the same work needs about 65 minutes of simulation, inside CI's 120 minutes.
 
 ## Use
 

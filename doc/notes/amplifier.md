@@ -45,7 +45,7 @@ still falling, and the amplifier's pull-up (the slew limit of the note above) tu
 after vout has passed 1.5 V. Not fixed in this first cut. The fixes to weigh are a working class-AB
 pull-up and a soft start of the amplifier's reference input from ready. Fix (second cut): with three
 times the bias and the faster loop, the peak is 1.236 V at fast_hot and 1.243 V with a 1 us VIN ramp
-(run T of the README, schematic).
+(a clean clone's CI run of commit 87ba7ea, schematic).
 
 ## Trim error at no load
 
@@ -58,7 +58,7 @@ still gives 100 uA into 100 pF; the slow pull-up lets vout rise, and only the 2 
 takes it back down, so the figure 5 us after done depends on how far the gate has come back.
 Not fixed in this first cut; it has the same cause as the start-up overshoot. Ending the sink
 through a ramp, or a bleeder while the search runs, are the other fixes to weigh. Fix (second cut):
-the same change brings it to 0.043% at tt (run T of the README, schematic, read 51 us after en).
+the same change brings it to 0.043% at tt (a clean clone's CI run of commit 87ba7ea, schematic, read 51 us after en).
 
 ## Second cut of the amplifier
 
