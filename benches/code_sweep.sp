@@ -12,6 +12,8 @@ rref ref_src vref 10k
 * microsecond later, and read over the last microsecond with busy low. vout
 * needs some 10 us to settle after the pulse, so a slot is 12 us.
 .param start=20u slot=12u
+.csparam start={start}
+.csparam slot={slot}
 * Bit i is a square wave of period 2^(i+1) slots that first rises at start +
 * 2^i slots, so the slot number counts up in binary; 5 ns edges.
 vcode0 code0_src 0 pulse(0 {vclk} {start + 1 * slot} 5n 5n {1 * slot - 5n} {2 * slot})
@@ -44,11 +46,12 @@ cload vout 0 100p
 save v(vout) v(xdut.fix) v(vref) v(xdut.load)
 * Steps of at most 20 ns: with the extracted amplifier and 50 ns, the run
 * stopped at ready with "timestep too small" at vref.
-tran 5n 404u 0 20n
+let sweep_end = start + 32 * slot
+tran 5n $&sweep_end 0 20n
 
 * A run that stopped early reads no code.
 let end_at = time[length(time) - 1]
-if end_at < 403.9u
+if end_at < sweep_end - 100n
   echo "code_sweep: the transient stopped at $&end_at s"
   quit 1
 end
@@ -58,7 +61,7 @@ let margin = vector(32)
 let vout_code = vector(32)
 let code = 0
 while code < 32
-  let read_from = 20u + code * 12u + 11u
+  let read_from = start + (code + 1) * slot - 1u
   let read_to = read_from + 1u
   let fix_v = 1e9
   meas tran fix_v avg v(xdut.fix) from=$&read_from to=$&read_to

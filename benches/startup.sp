@@ -13,7 +13,10 @@ rref ref_src vref 10k
 * The clock starts 100 ns in. An edge in the first nanoseconds, followed by a
 * step that the solver rejects, sets the time behind the Icarus co-simulation,
 * which then stops with "time reversal".
-vclk clk_src 0 pulse(0 {vclk} 100n 2n 2n 248n 500n)
+.param clock_start=100n clock_half=250n
+.csparam clock_start={clock_start}
+.csparam clock_half={clock_half}
+vclk clk_src 0 pulse(0 {vclk} {clock_start} 2n 2n {clock_half - 2n} {2 * clock_half})
 rclk clk_src clk 1k
 rslow slow_trim 0 10k
 
@@ -101,7 +104,7 @@ print final_code
 * after each clock edge are left out: the edge charge dips vout by some 15 mV
 * for a few ns at every edge, which is switching ripple rather than settling,
 * and would otherwise place the last excursion at the last edge of the run.
-let clock_phase = (time - 100n) - 250n * floor((time - 100n) / 250n)
+let clock_phase = (time - clock_start) - clock_half * floor((time - clock_start) / clock_half)
 let outside = (abs(v(vout) - 1.2) gt 0.012) * (clock_phase gt 50n) * time
 let last_outside = vecmax(outside)
 * en crosses half of VIN at 1.05 us.

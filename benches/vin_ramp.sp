@@ -38,8 +38,8 @@ ccode4 trim_code4 0 20f
 save v(vout) v(vin) v(trim_done) v(xdut.rst_n)
 
 * RUN TO DONE, THEN 15 US MORE
-* The last trial step leaves vout up to 2.5% off for some 10 us after done, so
-* the trimmed output is read 15 us after done.
+* vout can be up to 2.5% off for some 10 us after done, so the trimmed output
+* is read 15 us after done.
 stop when v(trim_done) > 0.6
 tran 5n 250u 0 50n
 let done_at = time[length(time)-1]
