@@ -91,3 +91,20 @@ limited to 2 ns by its print step; they are now 20 ns at most, which runs all th
 78 CPU-seconds. At tt the gate currents moved from 9.11 uA and 7.89 uA to 9.29 uA and 8.11 uA on a
 50 mV step, and from 16.46 uA and 13.60 uA to 16.45 uA and 13.60 uA through C1 and C2 (extracted
 amplifier, nominal devices).
+
+## Operating-point guesses at fast_hot and 20 mA
+
+After the second-cut amplifier was put in, `make nodeset` stopped because benches/settle.sp at
+fast_hot and 20 mA ended with "timestep too small" at vref at 3.87 us, when ready releases the
+gate. Fix: the deck limits its steps to 5 ns. The same run deck with that limit, or with a 1 ns
+print step, ran to the end.
+
+## The no-load start-up is not settled at 51 us
+
+Two runs of startup at tt with no load on the extracted amplifier, whose decks differed only in
+how the clock's times were written (the same values), gave 1.2018 V and 1.1998 V at 51 us after
+en and settling times of 49.9 us and 37.6 us, with the five strobes within 0.1 mV of each other
+(the clean-clone CI run of commit bfcc77f and a signoff sim of commit b206cb1). With no load only
+the divider's 2 uA pulls vout back after the search sink turns off, so vout is still moving there
+and small numerical differences show. Not fixed; noload_trim_error holds with margin, and the
+settling row is judged at 1 mA.
