@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 OTA_GDS := build/layout/ota.gds
 JOBS ?= 2
 
-.PHONY: all layout picture startup test unit rules signoff netlists nodeset crossings comparator_seeds slow_trim clean
+.PHONY: all layout picture startup flow test unit rules signoff netlists nodeset crossings comparator_seeds slow_trim clean
 
 all: build/trim_ctrl layout
 
@@ -46,6 +46,12 @@ nodeset:
 # MAIN JOB
 startup: all
 	signoff sim signoff/ambro.toml startup --corner tt --samples 0
+
+# CONTROLLER FLOW
+# The stock OpenROAD flow on the controller into build/flow, then its slack
+# at the slow and fast corners (about 2 minutes on 2 cores).
+flow:
+	tclsh flow/trim_ctrl.tcl build/flow
 
 # RECORDED RUNS
 # Outside CI. Each signoff sim call runs two corners at a time, and the calls

@@ -1,0 +1,3 @@
+finish:
+	@echo "route_violations = 0"
+	@exit 2
