@@ -1,5 +1,3 @@
-# Run by openroad on the routed design, one corner a session, so that a
-# generated clock's latency does not mix the slow and fast libraries.
 foreach name {FLOW_LIBERTY FLOW_ODB FLOW_SDC FLOW_SPEF FLOW_SETUP_REPORT FLOW_HOLD_REPORT} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         puts stderr "measure: $name is not set"

@@ -102,6 +102,8 @@ if {[catch {read_route_violations $metrics} value]} {
 }
 lappend figures route_violations $value
 
+# One openroad session a corner, so that the generated clock's latency does
+# not mix the slow and fast libraries.
 foreach {corner lib} [list slow $slow_lib fast $fast_lib] {
     set setup_report [file join $work sta_${corner}_setup.rpt]
     set hold_report [file join $work sta_${corner}_hold.rpt]
