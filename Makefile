@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 OTA_GDS := build/layout/ota.gds
 JOBS ?= 2
 
-.PHONY: all layout picture startup flow test unit rules signoff netlists nodeset crossings comparator_seeds slow_trim clean
+.PHONY: all layout picture startup model flow test unit rules signoff netlists nodeset crossings comparator_seeds slow_trim clean
 
 all: build/trim_ctrl layout
 
@@ -46,6 +46,10 @@ nodeset:
 # MAIN JOB
 startup: all
 	signoff sim signoff/ambro.toml startup --corner tt --samples 0
+
+# The model bench at tt: block runs, the model's load step and the transistors' (about 2 minutes).
+model: all
+	signoff sim signoff/ambro.toml model --corner tt --samples 0
 
 # CONTROLLER FLOW
 # The stock OpenROAD flow on the controller into build/flow, then its slack

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module ambro_model #(
-    parameter string PARAMETERS   = "",       // parameter file from block runs; empty gives typical values
+    parameter        PARAMETERS   = "",       // parameter file from block runs; empty gives typical values
     parameter real   FIX_OFFSET   = 0.0,      // V added to the fixed tap at the comparator input
     parameter real   C_BOARD      = 0.0,      // F on the board
     parameter real   C_CHIP       = 100e-12,  // F on the chip beside the IP
@@ -31,10 +31,10 @@ module ambro_model #(
   localparam real UVLO_FALL = 2.0;
   localparam real VOUT_GOOD = 1.0;
   localparam real SINK_CURRENT = 100e-6;
+  localparam real PI = 3.14159265358979;
 
   // PARAMETERS
-  // Each table is a list of (x, y) points with rising x, read by interpolate().
-
+  // Each table is a list of (x, y) points with rising, evenly spaced x.
   localparam int PASS = 0;  // drain current of the pass device against VSG, vout at 1.2 V
   localparam int CAP_GATE = 1;  // gate to VIN against VSG
   localparam int CAP_MILLER = 2;  // gate to vout against VSG, Cc included
@@ -198,51 +198,54 @@ module ambro_model #(
       for (int k = 0; k < count; k++)
         if ($fscanf(fd, "%f", values[k]) != 1) $fatal(1, "ambro_model: %s has too few values", name);
       seen++;
-      case (name)
-        "pass_vsg": set_table(PASS, 1, count);
-        "pass_id": set_table(PASS, 0, count);
-        "cap_vsg": begin set_table(CAP_GATE, 1, count); set_table(CAP_MILLER, 1, count); end
-        "cap_gate": set_table(CAP_GATE, 0, count);
-        "cap_miller": set_table(CAP_MILLER, 0, count);
-        "ota_error": begin set_table(OTA_LOW, 1, count); set_table(OTA_HIGH, 1, count); end
-        "ota_current_low": set_table(OTA_LOW, 0, count);
-        "ota_current_high": set_table(OTA_HIGH, 0, count);
-        "ota_out_low": ota_out_low = values[0];
-        "ota_out_high": ota_out_high = values[0];
-        "ota_pole": ota_pole = values[0];
-        "ota_cout": ota_cout = values[0];
-        "c1": c1 = values[0];
-        "c2": c2 = values[0];
-        "rn": rn = values[0];
-        "rp": rp = values[0];
-        "nr_rest": nr_rest = values[0];
-        "ps_drop_rest": ps_drop_rest = values[0];
-        "myn_vgs": set_table(MYN, 1, count);
-        "myn_id": set_table(MYN, 0, count);
-        "myn_vgs_rest": myn_vgs_rest = values[0];
-        "myp_vsg": set_table(MYP, 1, count);
-        "myp_id": set_table(MYP, 0, count);
-        "myp_vsg_rest": myp_vsg_rest = values[0];
-        "beta_code": begin
-          if (count != 32) $fatal(1, "ambro_model: beta_code needs 32 values");
-          for (int c = 0; c < 32; c++) beta_code[c] = values[c];
-        end
-        "fix_ratio": fix_ratio = values[0];
-        "fix_tau": fix_tau = values[0];
-        "beta_fast": beta_fast = values[0];
-        "lead_tau": lead_tau = values[0];
-        "divider_r": divider_r = values[0];
-        default: $fatal(1, "ambro_model: unknown parameter %s", name);
-      endcase
+      if (name == "pass_vsg") set_table(PASS, 1, count);
+      else if (name == "pass_id") set_table(PASS, 0, count);
+      else if (name == "cap_vsg") begin set_table(CAP_GATE, 1, count); set_table(CAP_MILLER, 1, count); end
+      else if (name == "cap_gate") set_table(CAP_GATE, 0, count);
+      else if (name == "cap_miller") set_table(CAP_MILLER, 0, count);
+      else if (name == "ota_error") begin set_table(OTA_LOW, 1, count); set_table(OTA_HIGH, 1, count); end
+      else if (name == "ota_current_low") set_table(OTA_LOW, 0, count);
+      else if (name == "ota_current_high") set_table(OTA_HIGH, 0, count);
+      else if (name == "ota_out_low") ota_out_low = values[0];
+      else if (name == "ota_out_high") ota_out_high = values[0];
+      else if (name == "ota_pole") ota_pole = values[0];
+      else if (name == "ota_cout") ota_cout = values[0];
+      else if (name == "c1") c1 = values[0];
+      else if (name == "c2") c2 = values[0];
+      else if (name == "rn") rn = values[0];
+      else if (name == "rp") rp = values[0];
+      else if (name == "nr_rest") nr_rest = values[0];
+      else if (name == "ps_drop_rest") ps_drop_rest = values[0];
+      else if (name == "myn_vgs") set_table(MYN, 1, count);
+      else if (name == "myn_id") set_table(MYN, 0, count);
+      else if (name == "myn_vgs_rest") myn_vgs_rest = values[0];
+      else if (name == "myp_vsg") set_table(MYP, 1, count);
+      else if (name == "myp_id") set_table(MYP, 0, count);
+      else if (name == "myp_vsg_rest") myp_vsg_rest = values[0];
+      else if (name == "beta_code") begin
+        if (count != 32) $fatal(1, "ambro_model: beta_code needs 32 values");
+        for (int c = 0; c < 32; c++) beta_code[c] = values[c];
+      end
+      else if (name == "fix_ratio") fix_ratio = values[0];
+      else if (name == "fix_tau") fix_tau = values[0];
+      else if (name == "beta_fast") beta_fast = values[0];
+      else if (name == "lead_tau") lead_tau = values[0];
+      else if (name == "divider_r") divider_r = values[0];
+      else $fatal(1, "ambro_model: unknown parameter %s", name);
     end
     if (!$feof(fd)) $fatal(1, "ambro_model: unreadable line after %0d parameters in %s", seen, path);
     $fclose(fd);
-    if (seen != 31) $fatal(1, "ambro_model: %s holds %0d of the 31 parameters", path, seen);
+    if (seen != 30) $fatal(1, "ambro_model: %s holds %0d of the 30 parameters", path, seen);
   endtask
+
+  // Icarus cannot hand a string-typed parameter on to an instance, so the
+  // file name is an untyped parameter and becomes a string here.
+  string parameter_file;
 
   initial begin
     typical_values();
-    if (PARAMETERS != "") read_parameters(PARAMETERS);
+    parameter_file = PARAMETERS;
+    if (parameter_file != "") read_parameters(parameter_file);
     for (int t = 0; t < TABLES; t++) check_table(t);
     take_logarithm(PASS);
     take_logarithm(MYN);
@@ -250,7 +253,10 @@ module ambro_model #(
     vout = 0.0;
     fix = 0.0;
     board_volts = 0.0;
-    gate = 3.6;
+    gate = 0.0;
+    ready = 1'b0;
+    vout_good = 1'b0;
+    cmp = 1'b0;
     c1_volts = 0.0;
     c2_volts = 0.0;
     main_current = 0.0;
@@ -295,8 +301,8 @@ module ambro_model #(
   end
 
   // COMPARATOR
-  // The fixed tap's 2 pF and the divider's resistance filter the clock-edge
-  // steps of vout before the comparator sees them.
+  // It sees the fixed tap through the tap's own pole, which the 2 pF filter
+  // sets, so a clock-edge step of vout reaches it smoothed.
   always @(posedge strobe) cmp <= (fix + FIX_OFFSET < vref);
 
   always @(negedge ready) cmp <= 1'b0;
@@ -336,7 +342,7 @@ module ambro_model #(
       blend = (blend < 0.0) ? 0.0 : (blend > 1.0) ? 1.0 : blend;
       target = drive_low + blend * (drive_high - drive_low);
       if (!en) target = 0.0;
-      main_current = main_current + DT * 2.0 * 3.14159265 * ota_pole * (target - main_current);
+      main_current = main_current + DT * 2.0 * PI * ota_pole * (target - main_current);
 
       // Ft&Fc path
       nr = vout - c1_volts;
@@ -351,7 +357,8 @@ module ambro_model #(
 
       // pass device
       vsg = vin - gate;
-      pass_current = device_current(PASS, vsg);
+      // The table is taken with vout at 1.2 V; near VIN the device leaves saturation.
+      pass_current = device_current(PASS, vsg) * $tanh((vin - vout) / 0.2);
       c_gate = interpolate(CAP_GATE, vsg) + ota_cout;
       c_miller = interpolate(CAP_MILLER, vsg);
 
@@ -371,11 +378,13 @@ module ambro_model #(
       vout = board_volts + R_BOARD * board_share * c_out * dvout / DT;
       gate = gate + dgate;
 
-      // The hold device pulls the gate to VIN until ready.
+      // The hold device pulls the gate to VIN until ready, and the amplifier's
+      // output swings between the rails.
       if (!ready || gate > vin) gate = vin;
-      if (vout < 0.0) begin
-        vout = 0.0;
-        board_volts = 0.0;
+      if (gate < 0.0) gate = 0.0;
+      if (vout < 0.0 || vout > vin) begin
+        vout = (vout < 0.0) ? 0.0 : vin;
+        board_volts = vout;
       end
     end
   end

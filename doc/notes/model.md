@@ -1,0 +1,101 @@
+# Real-number model
+
+model/ambro_model.sv stands in for the transistors of AMBRO at chip level. It has the IP's pins,
+with vin, vref and vout as reals and the digital pins as logic, plus a real iload input, because a
+real-valued net carries no current. It instantiates rtl/trim_ctrl.sv, so the controller that runs
+in the model is the one that is synthesised.
+
+## Equations
+
+The loop is solved with explicit steps of 0.25 ns (four steps in every nanosecond of simulated
+time, or STEP_NS/4 where a slow run sets STEP_NS).
+
+| Section | State | Equation |
+|---|---|---|
+| Divider | lead state u | fb = beta_fast vout + u, lead_tau du/dt = beta(code) vout - fb |
+| Fixed tap | fix | fix_tau dfix/dt = fix_ratio vout - fix |
+| Main path | i_main | di_main/dt = 2 pi f_pole (I_ota(fb - vref, gate) - i_main) |
+| C1 and Rn | v1 = vout - nr | C1 dv1/dt = (nr - nr_rest)/Rn - dI_MyN |
+| C2 and Rp | v2 = vout - ps | C2 dv2/dt = dI_MyP + (ps - ps_rest)/Rp |
+| Class-AB output | | dI_MyN = I_MyN(VGS_rest - (nr - nr_rest)) - I_MyN(VGS_rest), dI_MyP likewise with VSG_rest + (ps - ps_rest) |
+| Gate and output | gate, vout | Cg dgate/dt + Cm (dgate/dt - dvout/dt) = i_main + dI_MyP - dI_MyN; Cout dvout/dt + Cm (dvout/dt - dgate/dt) = I_pass - iload - vout/R_div - i_sink - i1 - i2 |
+| Board | v_board | Cout = C_CHIP + C_BOARD, vout = v_board + R_BOARD C_BOARD dv_board/dt |
+
+I_ota is the amplifier's static output current against its input error, read at the two gate
+voltages where the pass device carries 20 mA and 10 uA and interpolated between them, so it holds
+the class-AB current limit and the output conductance. Device currents (pass, MyN, MyP) are
+interpolated in their logarithm, so the weak-inversion end keeps its slope. The pass current falls
+off within about 0.2 V of VIN, and the gate and vout are held between the rails.
+
+The 1 nH of the board network is left out. With the on-chip 100 pF it resonates near 500 MHz,
+far above the loop, and the fixed step cannot follow it. R_BOARD is much faster than the step too,
+so the board capacitor takes its share of every charge and vout sits above it by the drop.
+
+The sequence follows the plan: ready 5 us after en once VIN is above 2.2 V (low again below
+2.0 V or with en low), rst_n once ready is high and vout has passed 1.0 V, the latches forced to
+code 16 while ready is low and loaded only while busy is high, the 100 uA search sink on with
+load, and the comparator deciding fix + FIX_OFFSET < vref at each strobe. The controller draws
+0.45 pC from vout at each clock edge.
+
+Without a parameter file the model takes typical values typed from the plan's sizing. The
+controller's bench uses those, so its known answers are the plan's own numbers.
+
+## Parameters from block runs
+
+benches/model/run.tcl runs at each corner of a signoff run, in the run's own folder, on the
+netlists that signoff hands it (the extracted amplifier where the configuration has its layout).
+
+| Run | Deck | Gives |
+|---|---|---|
+| pass | benches/model/pass.sp | drain current against VSG in 10 mV steps, vout at 1.2 V; gate capacitance to VIN and to vout at 1 MHz in 0.3 V steps |
+| ota | benches/model/ota.sp, with the bias block | output current against fb - ref from -200 to 200 mV at the two gate voltages; the main path's -3 dB frequency; the output node's capacitance; nr, ps, da, dl and fr at rest |
+| elements | typed from the amplifier's own netlist | C1, C2, Rn and Rp set alone; MyN and MyP swept alone at their rest drain voltages |
+| divider | benches/model/divider.sp, with the lead capacitor and the mux | fb at each of the 32 codes, the fixed tap, the divider current, the lead and the fixed-tap pole at code 16 |
+
+The element run picks its devices from the amplifier's netlist by their nets (C1 between nr and
+vout, MyN with its gate on da between fr and nr, and so on), so it works on the hand-written and on
+the extracted netlist alike. The measurement code is benches/model/parameters.tcl, with its tests
+in tests/model_bench.test.
+
+The bench then runs the model through its own trim and applies the undershoot row's step
+(10 uA to 20 mA and back, 1 us edges, 100 pF) at 60 us, and runs benches/load_step.sp on the
+transistors with the same netlists. One Tcl measurement reads both waveforms with the windows of
+the load-step bench. It prints the model's and the transistors' undershoot and overshoot under
+names that say which is which, and the errors of the model against the transistors.
+
+## Results
+
+From `signoff sim signoff/ambro.toml model --corner tt,slow_cold,fast_hot --samples 0`, extracted
+amplifier, other blocks schematic, nominal devices:
+
+| Corner | Undershoot, model | Undershoot, transistors | Error | Overshoot, model | Overshoot, transistors | Error |
+|---|---|---|---|---|---|---|
+| tt | 123.7 mV | 121.8 mV | 1.6% | 137.2 mV | 126.1 mV | 8.8% |
+| slow_cold | 115.5 mV | 113.2 mV | 2.0% | 143.4 mV | 127.4 mV | 12.6% |
+| fast_hot | 144.5 mV | 139.9 mV | 3.3% | 145.1 mV | 134.7 mV | 7.7% |
+
+The model's trim ended at code 16 at all three corners. One corner takes about 85 s of CPU, of
+which the transistor load step is about 50 s and the model about 20 s.
+
+The model's overshoot is 8% to 13% high. We think the main path's single pole overstates its
+delay on the way back, but this has not been looked at further because no row binds it.
+
+## Planted fault
+
+tests/faults/pass_width_digit.patch drops a zero from the pass device's width (88 um for 880 um).
+The pass table then never reaches 20 mA, so the bench reads the amplifier with the gate at ground,
+and the model's undershoot reaches about 1.2 V at tt and fast_hot, against the 200 mV of row
+model_undershoot. The transistors fall by 2.4 V on the same step.
+
+## Traps met
+
+- Icarus cannot pass a string-typed parameter on to an instance, from -P or from a literal, so
+  PARAMETERS is untyped and becomes a string inside the model.
+- Icarus takes no unpacked arrays as function arguments, so the tables are rows of one
+  two-dimensional array, looked up by index.
+- A `case` on a string compares it as a bit vector in Icarus, so the parameter names are matched
+  with `==`.
+- The first model searched its tables with a loop and took 8 minutes for 120 us. Evenly spaced
+  tables, looked up by one index, brought 100 us to about 18 s.
+- In the first fault run the gate was driven below ground and vout rose past VIN without bound,
+  because the pass table had no drain-voltage term. The rails and the fall-off near VIN fixed it.
