@@ -140,3 +140,29 @@ follows the error, such as adaptive biasing of the output branches, which adds a
 to an architecture review first. The load-step rows are met without it, because C1 and C2 and
 the 4 pF Cc carry the fast part of the step.
 
+
+## Attempts at the amplifier's current budget
+
+The plan gives the amplifier 8 uA, and row ota_iq of signoff/ota.toml holds it to that. The
+second cut draws 25.2 uA on the extracted layout and 26.0 uA on the schematic. We ran the second
+cut's network at three bias levels, set by the width of the reference diode xbn, with the same
+device sizes everywhere else (`signoff sim` of ota_dc at tt for the current, and of load_step at
+tt, slow_cold and fast_hot for the steps, schematic, nominal devices; the 3x steps are those of the
+second-cut table above):
+
+| Bias (xbn width) | Amplifier current at tt | Undershoot, worst | Overshoot, worst |
+|---|---|---|---|
+| 3x (1.33 um, this cut) | 26.0 uA | 122.1 mV (fast_hot) | 125.7 mV (fast_hot) |
+| 2x (2 um) | 17.0 uA | 141.8 mV (fast_hot) | 161.3 mV (fast_hot) |
+| 1x (4 um) | 8.16 uA | 176.8 mV (fast_hot) | 237.2 mV (fast_hot) |
+
+1. 3x bias, this cut: 26.0 uA, every load-step row met with margin.
+2. 2x bias: 17.0 uA, still twice the budget. The steps stay within 200 mV on nominal devices,
+   with less room for the mismatch samples of the locked rows. The loop bench was not run.
+3. 1x bias, the first cut's current: 8.16 uA, just over the budget, and the overshoot reaches
+   237 mV at fast_hot (204 mV at slow_cold, 213 mV at tt), so the overshoot row fails.
+
+With this network the output branches' standing current sets how fast the gate is pulled back
+after the load falls, so the budget and the 200 mV overshoot cannot both be met. Even at 1x the
+level shifters and the recycling mirrors take more than 8 uA. The budget stays missed at 3x,
+which the regulator's own iq row (at most 40 uA) allows.
