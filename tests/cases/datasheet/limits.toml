@@ -1,0 +1,39 @@
+kind = "models"
+kit = "ihp-sg13g2"
+
+[[spec]]
+name = "rising"
+figure = "amp.rising_mv"
+max = 20
+unit = "mV"
+about = "values rising from slow_cold to fast_hot"
+
+[[spec]]
+name = "falling"
+figure = "amp.falling_mv"
+max = 5
+unit = "mV"
+about = "values falling from slow_cold to fast_hot"
+
+[[spec]]
+name = "spread"
+figure = "amp.spread_ua"
+min = 0.5
+unit = "uA"
+samples = 2
+about = "samples only"
+
+[[spec]]
+name = "grid"
+figure = "amp.grid_deg"
+min = 35
+unit = "deg"
+at = {cext = ["1f", "1u"]}
+about = "two conditions at every corner"
+
+[[spec]]
+name = "absent"
+figure = "model.error_pct"
+max = 20
+unit = "%"
+about = "no bench in the run"

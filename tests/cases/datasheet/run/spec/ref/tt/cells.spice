@@ -1,0 +1,2 @@
+.subckt comparator a b
+.ends
