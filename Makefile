@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 OTA_GDS := build/layout/ota.gds
 JOBS ?= 2
 
-.PHONY: all layout picture startup test unit rules signoff netlists nodeset crossings comparator_seeds slow_trim clean
+.PHONY: all layout picture startup test unit rules signoff netlists nodeset crossings comparator_seeds slow_trim plots clean
 
 all: build/trim_ctrl layout
 
@@ -86,6 +86,19 @@ slow_trim: all
 	{ signoff sim benches/slow_trim.toml slow_trim --corner tt --samples 0 -j 1 --out build/runs/slow_trim; \
 	  echo "exit $$? wall $$(( $$(date +%s) - start )) s"; } 2>&1 | tee build/runs/slow_trim.log; \
 	tail -n 1 build/runs/slow_trim.log | grep -q "^exit 0 "
+
+# PLOTS
+# Outside CI. The machine's Python has no matplotlib, so it goes into a venv
+# under build/. MODEL_VOUT=file.csv (header time,vout) overlays the model's
+# vout on the load step.
+PLOT_PYTHON := build/plots/venv/bin/python
+
+plots: all $(PLOT_PYTHON)
+	$(PLOT_PYTHON) tools/plots.py $(if $(MODEL_VOUT),--model-vout $(MODEL_VOUT))
+
+$(PLOT_PYTHON):
+	python3 -m venv build/plots/venv
+	build/plots/venv/bin/pip install matplotlib
 
 # TESTS
 test: unit rules signoff

@@ -146,6 +146,7 @@ Runs recorded outside CI, each writing its log to build/runs/ (crossings notes):
     make crossings JOBS=4        # each block's shortest bench at the crossed corners
     make comparator_seeds        # comparator offset over 30 seeds at tt and fast_hot, about an hour
     make slow_trim               # start-up with slow_trim high and 1 uF on the board
+    make plots                   # the datasheet's plots in doc/plots/, runs and logs in build/plots/, about 8 minutes
 
 They need the machine's tools: ngspice 45 with its Icarus bridge (d_cosim), Icarus Verilog 13, Tcl 8.6, Magic 8.3,
 a Python 3 with the klayout module (`$PYTHON_EXE`, else python3), the IHP SG13G2 kit under `$PDK_ROOT`,
