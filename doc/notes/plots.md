@@ -1,0 +1,55 @@
+# Datasheet plots and table
+
+`make plots` runs tools/plots.py, which starts one `signoff sim` call for each plot, one after
+another, with nominal devices and the amplifier's extracted layout. For a waveform it copies the
+run deck that signoff leaves in the run folder (run.sp with cells.spice and the controller's
+compiled copy), adds `wrdata` to its control block and runs ngspice once more on the copy, with
+one thread. Nothing is written into benches/. Matplotlib is not on the machine, so the target
+installs it into a venv under build/plots/.
+
+## Wall times
+
+The last `make plots` on the design of commit 7ba6d1a took 486 s (8 min 6 s) in all on a machine with
+8 cores, of which the script used at most 2. Each line is one step, as the script logs it in
+build/plots/times.txt.
+
+| Step | Seconds |
+|---|---|
+| `signoff sim` load_step at tt | 58 |
+| ngspice on the copy of the load_step deck | 59 |
+| `signoff sim` loop at three corners, 72 points, `-j 2` | 128 |
+| `signoff sim` psrr at tt | 4 |
+| ngspice on the copy of the psrr deck | 3 |
+| `signoff sim` startup at tt, 1 mA | 119 |
+| ngspice on the copy of the startup deck | 112 |
+
+## Figures of the plot runs
+
+These runs hold nominal devices, so they differ from the CI run's worst cases with samples.
+
+| Plot run | Figure |
+|---|---|
+| load_step at tt | undershoot 121.8 mV, overshoot 126.1 mV |
+| loop at three corners, 72 points | 33 points below 35 degrees, lowest 24.39 degrees at slow_cold with 30 nF and 10 uA |
+| psrr at tt | 47.04 dB at 10 kHz |
+| startup at tt, 1 mA | ready at 3.88 us, rst_n at 7.70 us, trim_done at 34.60 us, code 16, error 0.143% |
+
+## Notes
+
+- With `--samples 0`, signoff sim leaves out every row that has samples, and with them the loop's
+  grid. The loop plot therefore passes the grid with `--at` and reads the margins from the lines
+  that signoff sim prints, since spec/values.csv stays empty. The script fails unless all 72
+  margins are printed.
+- The first copy of the start-up deck ran without the controller. signoff places a compiled copy
+  of rtl/trim_ctrl.sv in each run folder (cosimNNNN), and d_cosim found no ports ("mismatched
+  XSPICE/co-simulator input counts: 4/0"), so trim_done never rose. The script now copies every
+  file of the run folder and fails on that warning or on any ngspice error line.
+- The PSRR copy sweeps 10 Hz to 100 MHz with the loop closed. The bench's own 10 kHz figure is the
+  check that the copy matches it, within 0.1 dB.
+- The model's vout can be overlaid on the load step with `make plots MODEL_VOUT=FILE`. The file
+  is a CSV with the header time,vout in seconds and volts, on the time axis of the load_step deck
+  (the step starts at 10 us).
+- A models configuration labels every value in spec/values.csv as schematic, including those of
+  benches that hold the extracted amplifier. tools/datasheet_table.py takes a row's source from
+  the cells.spice of one of its bench's run folders instead, where the extracted amplifier is
+  marked "ota, extracted by Magic".
