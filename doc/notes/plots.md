@@ -9,19 +9,19 @@ installs it into a venv under build/plots/.
 
 ## Wall times
 
-The last `make plots` on the design of commit 7ba6d1a took 486 s (8 min 6 s) in all on a machine with
-8 cores, of which the script used at most 2. Each line is one step, as the script logs it in
-build/plots/times.txt.
+The last `make plots` on the design of commit 7ba6d1a took 489 s (8 min 9 s) in all, on a machine
+with 8 cores of which the script used at most 2. Each line is one step, as the script logs it in
+build/plots/times.txt. The run before it gave the same four PNGs byte for byte.
 
 | Step | Seconds |
 |---|---|
-| `signoff sim` load_step at tt | 58 |
-| ngspice on the copy of the load_step deck | 59 |
-| `signoff sim` loop at three corners, 72 points, `-j 2` | 128 |
-| `signoff sim` psrr at tt | 4 |
-| ngspice on the copy of the psrr deck | 3 |
-| `signoff sim` startup at tt, 1 mA | 119 |
-| ngspice on the copy of the startup deck | 112 |
+| `signoff sim` load_step at tt | 61 |
+| ngspice on the copy of the load_step deck | 55 |
+| `signoff sim` loop at three corners, 72 points, `-j 2` | 114 |
+| `signoff sim` psrr at tt | 5 |
+| ngspice on the copy of the psrr deck | 4 |
+| `signoff sim` startup at tt, 1 mA | 118 |
+| ngspice on the copy of the startup deck | 128 |
 
 ## Figures of the plot runs
 
