@@ -99,12 +99,11 @@ slow_trim: all
 
 # PLOTS
 # Outside CI. The machine's Python has no matplotlib, so it goes into a venv
-# under build/. MODEL_VOUT=file.csv (header time,vout) overlays the model's
-# vout on the load step.
+# under build/.
 PLOT_PYTHON := build/plots/venv/bin/python
 
 plots: all $(PLOT_PYTHON)
-	$(PLOT_PYTHON) tools/plots.py $(if $(MODEL_VOUT),--model-vout $(MODEL_VOUT))
+	$(PLOT_PYTHON) tools/plots.py
 
 $(PLOT_PYTHON):
 	python3 -m venv build/plots/venv

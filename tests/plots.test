@@ -46,16 +46,16 @@ test no_rise {a trace that only falls fails} -body {
     lindex [call "plots.first_rise(\[0, 1, 2\], \[1.0, 0.5, 0.0\], 0.7)"] 0
 } -result 1
 
-test model_csv {the model's vout is read in seconds and volts} -body {
-    call "plots.read_model_csv('[file join $case model.csv]')"
+test model_pairs {the model's vout is read in seconds and volts} -body {
+    call "plots.read_pairs('[file join $case model_vout.txt]')"
 } -result {0 {([0.0, 1e-05, 2e-05], [1.2, 1.1, 1.25])}}
 
-test model_no_header {a model file without its header fails} -body {
-    lindex [call "plots.read_model_csv('[file join $case model_no_header.csv]')"] 0
+test model_garbled {a model file with a third column fails} -body {
+    lindex [call "plots.read_pairs('[file join $case model_vout_garbled.txt]')"] 0
 } -result 1
 
 test model_missing {a model file that is not there fails} -body {
-    lindex [call "plots.read_model_csv('[file join $case nothing.csv]')"] 0
+    lindex [call "plots.read_pairs('[file join $case nothing.txt]')"] 0
 } -result 1
 
 test board_values {capacitor and current values carry their prefixes} -body {

@@ -1,5 +1,4 @@
 import argparse
-import csv
 import math
 import os
 import re
@@ -123,21 +122,21 @@ def read_wrdata(path, names):
     return columns
 
 
-# Time in seconds and vout in volts
-def read_model_csv(path):
+# Two numbers a line, time in seconds and vout in volts, as the model bench writes them
+def read_pairs(path):
     try:
-        with open(path, newline="") as handle:
-            rows = list(csv.reader(handle))
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise PlotError(f"cannot read {path}: {error.strerror}")
-    if not rows or [field.strip() for field in rows[0][:2]] != ["time", "vout"]:
-        raise PlotError(f"{path}: the first line must be the header time,vout")
     times, volts = [], []
-    for number, row in enumerate(rows[1:], start=2):
+    for number, row in enumerate(rows, start=1):
         try:
+            if len(row) != 2:
+                raise ValueError
             times.append(float(row[0]))
             volts.append(float(row[1]))
-        except (IndexError, ValueError):
+        except ValueError:
             raise PlotError(f"{path}, line {number}: expected two numbers")
         if not (math.isfinite(times[-1]) and math.isfinite(volts[-1])):
             raise PlotError(f"{path}, line {number}: expected two finite numbers")
@@ -184,7 +183,7 @@ def save(pyplot, fig, path):
     print(f"wrote {path} ({size // 1024} kB)")
 
 
-def load_step(runs, out, model_csv=None):
+def load_step(runs, out):
     _, folder = runs.signoff("load_step", ["tt"])
     wave, log = runs.rerun(os.path.join(folder, "spec", "load_step", "tt"), "load_step", [],
                            ["wrdata load_step.txt v(vout) v(out)"])
@@ -192,14 +191,22 @@ def load_step(runs, out, model_csv=None):
     data = read_wrdata(os.path.join(wave, "load_step.txt"), ["time", "v(vout)", "v(out)"])
     micro = [t * 1e6 for t in data["time"]]
 
+    # The model bench applies the same step 60 us in, after the model's own trim
+    text, model_folder = runs.signoff("model", ["tt"])
+    model_under = re.search(r"model_undershoot_mv=(\S+?),", text)
+    model_over = re.search(r"model_overshoot_mv=(\S+?),", text)
+    if not (model_under and model_over):
+        raise PlotError("the model bench printed no undershoot or overshoot")
+    times, volts = read_pairs(os.path.join(model_folder, "spec", "model", "tt", "model_vout.txt"))
+
     pyplot, fig, (top, bottom) = figure(2, [3, 2])
-    top.plot(micro, data["v(vout)"], color="tab:blue", label="vout, extracted ota")
-    if model_csv:
-        times, volts = read_model_csv(model_csv)
-        top.plot([t * 1e6 for t in times], volts, color="tab:red", linestyle="--", label="vout, model")
+    top.plot(micro, data["v(vout)"], color="tab:blue", label="vout, transistors, extracted ota")
+    top.plot([t * 1e6 - 50 for t in times], volts, color="tab:red", linestyle="--", label="vout, model")
     top.set_ylabel("vout (V)")
     top.set_title(f"Load step 10 uA to 20 mA and back, 1 us edges, 100 pF, tt, nominal devices\n"
-                  f"undershoot {under:.1f} mV, overshoot {over:.1f} mV", fontsize=10)
+                  f"transistors {under:.1f} mV under, {over:.1f} mV over; "
+                  f"model {float(model_under.group(1)):.1f} mV under, {float(model_over.group(1)):.1f} mV over",
+                  fontsize=10)
     top.legend(loc="upper right", fontsize=8)
     bottom.plot(micro, data["v(out)"], color="tab:green")
     bottom.set_ylabel("gate (V)")
@@ -323,7 +330,6 @@ def main():
     parser.add_argument("--out", default="doc/plots")
     parser.add_argument("--work", default="build/plots")
     parser.add_argument("--only", action="append", choices=sorted(PLOTS))
-    parser.add_argument("--model-vout", help="CSV of the model's vout in the load step (header time,vout)")
     arguments = parser.parse_args()
     sys.stdout.reconfigure(line_buffering=True)
 
@@ -334,10 +340,7 @@ def main():
     for name in arguments.only or list(PLOTS):
         start = time.time()
         try:
-            if name == "load_step":
-                load_step(runs, arguments.out, arguments.model_vout)
-            else:
-                PLOTS[name](runs, arguments.out)
+            PLOTS[name](runs, arguments.out)
         except PlotError as error:
             print(f"plots: {name}: {error}", file=sys.stderr)
             failed = True

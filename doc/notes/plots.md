@@ -46,9 +46,9 @@ These runs hold nominal devices, so they differ from the CI run's worst cases wi
   file of the run folder and fails on that warning or on any ngspice error line.
 - The PSRR copy sweeps 10 Hz to 100 MHz with the loop closed. The bench's own 10 kHz figure is the
   check that the copy matches it, within 0.1 dB.
-- The model's vout can be overlaid on the load step with `make plots MODEL_VOUT=FILE`. The file
-  is a CSV with the header time,vout in seconds and volts, on the time axis of the load_step deck
-  (the step starts at 10 us).
+- The load-step plot also runs the model bench at tt and draws the model's vout over the
+  transistors'. The model applies the step 60 us in, after its own trim, so its curve is moved
+  50 us earlier to line up with the load_step deck's step at 10 us.
 - A models configuration labels every value in spec/values.csv as schematic, including those of
   benches that hold the extracted amplifier. tools/datasheet_table.py takes a row's source from
   the cells.spice of one of its bench's run folders instead, where the extracted amplifier is
