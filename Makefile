@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 OTA_GDS := build/layout/ota.gds
 JOBS ?= 2
 
-.PHONY: all layout picture startup test unit rules signoff netlists nodeset crossings comparator_seeds slow_trim clean
+.PHONY: all layout picture startup logic test unit rules signoff netlists nodeset crossings comparator_seeds slow_trim clean
 
 all: build/trim_ctrl layout
 
@@ -46,6 +46,12 @@ nodeset:
 # MAIN JOB
 startup: all
 	signoff sim signoff/ambro.toml startup --corner tt --samples 0
+
+# CONTROLLER IN ICARUS
+# The known-answer bench around the real-number model and the reset test, as the
+# logic bench of the sign-off runs them. Logs go to build/logic.
+logic:
+	tclsh benches/logic/run.tcl build/logic
 
 # RECORDED RUNS
 # Outside CI. Each signoff sim call runs two corners at a time, and the calls
