@@ -75,14 +75,32 @@ test reset-unreached {a state the test could not reach stops the log} -body {
 } -returnCodes error -match glob -result {simulator message: FATAL*}
 
 # RUNNER
-test run-no-compiler {a compiler that fails stops the run} -body {
-    set out [makeDirectory logic_run]
+# A folder with empty sources stands in for the project, so the runner gets as far as
+# its tools. true as the compiler leaves no binary, which vvp must then refuse.
+proc run_with_compiler {compiler} {
+    set project [makeDirectory logic_project]
+    foreach path {rtl/trim_ctrl.sv model/ambro_model.sv benches/logic/trim_tb.sv benches/logic/reset_tb.sv} {
+        file mkdir [file join $project [file dirname $path]]
+        close [open [file join $project $path] w]
+    }
+    set start [pwd]
+    cd $project
     set status [catch {
-        exec env IVERILOG=false tclsh [file join $root benches logic run.tcl] $out 2>@1
+        exec env IVERILOG=$compiler tclsh [file join $::root benches logic run.tcl] out 2>@1
     } output]
-    list $status [string match {*iverilog failed*} $output]
-} -cleanup {
-    removeDirectory logic_run
+    cd $start
+    removeDirectory logic_project
+    return [list $status $output]
+}
+
+test run-no-compiler {a compiler that fails stops the run} -body {
+    lassign [run_with_compiler false] status output
+    list $status [string match {*iverilog failed on trim_0*} $output]
+} -result {1 1}
+
+test run-no-simulation {a simulation that fails stops the run} -body {
+    lassign [run_with_compiler true] status output
+    list $status [string match {*vvp failed on trim_0*} $output]
 } -result {1 1}
 
 cleanupTests

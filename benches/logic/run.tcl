@@ -1,6 +1,3 @@
-# Compiles and runs the controller's bench around the model, one run a case, and its reset
-# test, in Icarus. The working folder is the first argument, else $SIGNOFF_DIR, else build/logic.
-
 source [file join [file dirname [file normalize [info script]]] summary.tcl]
 
 proc fail {message} {
@@ -8,6 +5,7 @@ proc fail {message} {
     exit 1
 }
 
+# WORKING FOLDER
 if {[llength $argv] > 0} {
     set out [lindex $argv 0]
 } elseif {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {

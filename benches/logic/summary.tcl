@@ -1,6 +1,4 @@
 # LOG READERS
-# Each reader takes the whole text a bench printed and returns its figure with the lines
-# worth showing, or raises an error that says what is wrong with the log.
 
 proc read_lines {text} {
     set lines {}

@@ -101,4 +101,11 @@ and its behaviour with the board capacitor, and the case stays in as a miss.
 ## Planted fault
 
 tests/faults/trim_keep_sense.patch inverts the kept-bit sense, so the controller clears the trial
-bit when the comparator reports the fixed tap below vref.
+bit when the comparator reports the fixed tap below vref. Its [[fault]] entry in signoff/ambro.toml
+reruns row logic_bench on a patched copy. With the fault every one of the 12 cases fails: each
+search moves away from the threshold and ends on code 0 or 31, and the MSB-first check already
+fails at the second strobe. The clean copy gives 1 failure and the patched copy 12 (a signoff run
+of a scratch configuration that holds only the logic bench and this fault, 6 min 17 s). The
+faults check, however, accepts a catch only on a row that passes without the fault, so it reports
+trim_keep_sense as unable to catch anything while slow_board misses. It is listed as pending until
+the board case passes.
