@@ -73,39 +73,37 @@ reached within 6000 cycles.
 
 ## Results
 
-The runs below used the model of commit 1820fb5 on one core.
+The runs below used the model of commit 702aa0c, one run at a time on one core. `make logic`
+took 2 min 53 s.
 
 | Run | Result | Wall time |
 |---|---|---|
-| each of nominal, code_0 to code_31 | PASS, done at 35.8 us | 10 s each |
-| clock_stop, en_drop, vin_dip | PASS | 12 to 14 s each |
-| load_step | PASS, vout down to 1.003 V, trim held | 19 s |
-| slow_board | FAIL, code 15 | 53 s |
+| each of nominal, code_0 to code_31 | PASS, done at 35.8 us | 8 to 9 s each |
+| clock_stop, en_drop, vin_dip | PASS | 12 to 19 s each |
+| load_step | PASS, vout down to 1.003 V, trim held | 21 s |
+| slow_board | PASS, done at 2580.8 us | 51 s |
 | reset test, 21 cases | 0 unknown outputs | 0.1 s |
 
-`signoff sim signoff/ambro.toml logic --corner tt` took 2 min 54 s and gave failures = 1 (row
-logic_bench missed) and reset_unknown_outputs = 0 (row logic_reset met).
+## The board case and the model
 
-## The board case ends on code 15
+With the model's first version (commit 1820fb5), slow_board ended on code 15. There vout was
+1.707 V at 20 us and fell from there at about 1.1 V/ms, so at the first strobe (528.75 us) it was
+still 1.2041 V and the MSB was dropped. A scratch run with 1 ns model steps took
+500 s and gave the same code and voltages within 0.1 mV, so the 10 ns steps were not the cause.
 
-In slow_board the model's vout rises to 1.707 V about 20 us after en, with the pass gate held at
-VIN by the amplifier, and falls from there at about 1.1 V/ms, which is the load and the search sink
-on 1 uF. At the first strobe (528.75 us) vout is still 1.2041 V and the fixed tap 0.60101 V, so the
-MSB is dropped and the search ends on code 15 (01111). The transistor-level start-up with the same
-settings (`make slow_trim`) peaks at 1.245 V and ends on code 16. With code 12 latched, the model's
-vout also rises slowly from 1.184 V to 1.190 V with the pass gate at VIN, where it should settle at
-1.181 V. A scratch run of the same case with 1 ns model steps took 500 s and gave the same code and
-voltages within 0.1 mV, so the 10 ns steps are not the cause. The miss is in the model's start-up
-and its behaviour with the board capacitor, and the case stays in as a miss.
+With commit 702aa0c the case ends on code 16, with vout at 1.397 V at 20 us. The search still
+does not see a settled output. At the first strobe vout is 1.1999 V, so the fixed tap lies only
+1.07 mV below vref. With code 24 latched and the pass gate at VIN, vout rises from 1.230 V to
+1.243 V over 400 us, although the load and the search sink should pull it down at about 1.1 V/ms.
+The transistor-level start-up with the same settings (`make slow_trim`) peaks at 1.245 V and ends
+on code 16.
 
 ## Planted fault
 
 tests/faults/trim_keep_sense.patch inverts the kept-bit sense, so the controller clears the trial
 bit when the comparator reports the fixed tap below vref. Its [[fault]] entry in signoff/ambro.toml
-reruns row logic_bench on a patched copy. With the fault every one of the 12 cases fails: each
+reruns row logic_bench on a patched copy. With the fault every one of the 12 cases fails. Each
 search moves away from the threshold and ends on code 0 or 31, and the MSB-first check already
-fails at the second strobe. The clean copy gives 1 failure and the patched copy 12 (a signoff run
-of a scratch configuration that holds only the logic bench and this fault, 6 min 17 s). The
-faults check, however, accepts a catch only on a row that passes without the fault, so it reports
-trim_keep_sense as unable to catch anything while slow_board misses. It is listed as pending until
-the board case passes.
+fails at the second strobe. A signoff run of a scratch configuration that held only the logic
+bench and this fault (spec and faults, 6 min 46 s) gave 0 failures and 0 unknown outputs on the
+clean copy, and the faults check reported the fault caught by logic_bench with 12 failures.
