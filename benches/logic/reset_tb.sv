@@ -51,11 +51,10 @@ module reset_tb;
   endtask
 
   // RESET AND RELEASE
-  // rst_n falls a quarter cycle into the phase, away from both edges. The clock runs on
-  // through four cycles of reset and six after the release.
+  // Called a quarter cycle into a phase, away from both edges. The clock runs on through
+  // four cycles of reset and six after the release.
   task automatic reset_and_release;
     {seen_code, seen_busy, seen_cmp_clk, seen_done} = '0;
-    #(HALF / 2);
     rst_n = 1'b0;
     #1;
     look();
@@ -71,8 +70,9 @@ module reset_tb;
   endtask
 
   // ONE STATE
-  // Runs from a fresh release until the state is entered, then asserts rst_n in the
-  // high phase of that cycle or in its low phase.
+  // Runs from a fresh release to the rising edge that enters the state, then asserts rst_n
+  // in the high phase of that cycle or in its low phase. The state is read 1 ns after the
+  // edge, once the flip-flops have taken it.
   task automatic from_state(input logic [2:0] target, input bit slow, input bit high_phase);
     int cycles;
     string name;
@@ -88,29 +88,65 @@ module reset_tb;
     cycles = 0;
     do begin
       clk = 1'b1;
+      #1;
       cycles++;
       if (dut.state !== target) begin
-        #HALF;
+        #(HALF - 1);
         clk = 1'b0;
         #HALF;
       end
     end while (dut.state !== target && cycles < CYCLE_LIMIT);
 
-    if (high_phase) phase = "high";
-    else phase = "low";
-    name = $sformatf("%s slow_trim %0d clk %s", dut.state.name(), slow, phase);
-    if (dut.state !== target) begin
-      $display("reset_tb: state %0d not reached in %0d cycles with slow_trim %0d", target,
-               CYCLE_LIMIT, slow);
-      $fatal(1, "state not reached");
+    if (high_phase) begin
+      #(HALF / 2 - 1);
+      phase = "high";
+    end else begin
+      #(HALF - 1);
+      clk = 1'b0;
+      #(HALF / 2);
+      phase = "low";
     end
 
-    if (!high_phase) begin
-      #HALF;
-      clk = 1'b0;
+    if (dut.state !== target) begin
+      $display("reset_tb: state %0d not held at the reset, %0d cycles, slow_trim %0d", target, cycles,
+               slow);
+      $fatal(1, "state not reached");
     end
+    name = $sformatf("%s slow_trim %0d clk %s", dut.state.name(), slow, phase);
     reset_and_release();
     report(name);
+  endtask
+
+  // ARMED STROBE
+  // The low phase of the last SETTLE cycle, after the falling edge has armed the strobe
+  // gate, so a missed reset of the gate would show as a strobe on the next rising edge.
+  task automatic armed_strobe(input bit slow);
+    int cycles;
+
+    rst_n = 1'b0;
+    clk = 1'b0;
+    slow_trim = slow;
+    #HALF;
+    rst_n = 1'b1;
+    #HALF;
+
+    cycles = 0;
+    do begin
+      clk = 1'b1;
+      #HALF;
+      clk = 1'b0;
+      #1;
+      cycles++;
+      if (dut.strobe_enable !== 1'b1) #(HALF - 1);
+    end while (dut.strobe_enable !== 1'b1 && cycles < CYCLE_LIMIT);
+
+    #(HALF / 2 - 1);
+    if (dut.strobe_enable !== 1'b1 || dut.state !== 3'd1) begin
+      $display("reset_tb: strobe gate not armed in SETTLE, %0d cycles, slow_trim %0d", cycles, slow);
+      $fatal(1, "state not reached");
+    end
+    reset_and_release();
+    report($sformatf("SETTLE with the strobe armed slow_trim %0d clk low", slow));
   endtask
 
   initial begin
@@ -136,6 +172,7 @@ module reset_tb;
         from_state(state[2:0], slow[0], 1'b1);
         from_state(state[2:0], slow[0], 1'b0);
       end
+      armed_strobe(slow[0]);
     end
 
     $display("reset_unknown_outputs = %0d", unknown_total);

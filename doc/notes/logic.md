@@ -66,10 +66,18 @@ vvp.
 The reset test drives clk, rst_n, slow_trim and a comparator stand-in to known levels. From a fresh
 release it runs the controller into each of its states (START, SETTLE, STROBE, HOLD and PARKED),
 with slow_trim low and high, and asserts rst_n a quarter cycle into the high phase of the cycle
-that entered the state, or into its low phase. It reads code, busy, cmp_clk and done every half
-cycle through four cycles of reset and six after the release. A first case holds rst_n low from
-time zero, when every flip-flop starts unknown. The test stops without a figure if a state is not
-reached within 6000 cycles.
+that entered the state, or into its low phase. In the high phase of STROBE, cmp_clk is high when
+rst_n falls. Two more cases assert rst_n in the low phase of the last SETTLE cycle, when the
+falling edge has armed the strobe gate. A first case holds rst_n low from time zero, when every
+flip-flop starts unknown. Each case reads code, busy, cmp_clk and done every half cycle through
+four cycles of reset and six after the release, and counts each output that was ever unknown.
+The test stops without a figure if a state is not reached within 6000 cycles or has been left
+when rst_n falls.
+
+Scratch copies of the controller showed that the test sees such faults. Without the reset of
+code it counts 8 unknown outputs (code is unknown until the search has set every bit), and
+without the reset of the strobe gate it counts 1 (cmp_clk at power-up). Without the HOLD state it
+stops at that state with no figure.
 
 ## Results
 
@@ -82,7 +90,7 @@ took 2 min 53 s.
 | clock_stop, en_drop, vin_dip | PASS | 12 to 19 s each |
 | load_step | PASS, vout down to 1.003 V, trim held | 21 s |
 | slow_board | PASS, done at 2580.8 us | 51 s |
-| reset test, 21 cases | 0 unknown outputs | 0.1 s |
+| reset test, 23 cases | 0 unknown outputs | 0.1 s |
 
 ## The board case and the model
 
