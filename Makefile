@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 OTA_GDS := build/layout/ota.gds
 JOBS ?= 2
 
-.PHONY: all layout picture startup model flow test unit rules signoff netlists nodeset crossings comparator_seeds slow_trim plots clean
+.PHONY: all layout picture startup model flow logic test unit rules signoff netlists nodeset crossings comparator_seeds slow_trim plots clean
 
 all: build/trim_ctrl layout
 
@@ -56,6 +56,12 @@ model: all
 # at the slow and fast corners (about 2 minutes on 2 cores).
 flow:
 	tclsh flow/trim_ctrl.tcl build/flow
+
+# CONTROLLER IN ICARUS
+# The known-answer bench around the real-number model and the reset test, as the
+# logic bench of the sign-off runs them. Logs go to build/logic.
+logic:
+	tclsh benches/logic/run.tcl build/logic
 
 # RECORDED RUNS
 # Outside CI. Each signoff sim call runs two corners at a time, and the calls
