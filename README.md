@@ -38,18 +38,20 @@ StrongARM comparator, which sees a fixed tap against the 0.6 V reference, flips.
 
 ## Status
 
-This is the second cut. Every block of the plan is a hand-sized transistor netlist on the kit's
-sg13g2 devices, and the trim controller runs inside ngspice through d_cosim. The error amplifier is
-drawn (layout/ota.tcl, built by `make layout`). It passes the kit's DRC deck and LVS, our own rule
-script for LU.b and wide metal finds no violation, and the load-step benches simulate its
-extracted layout (amplifier layout notes). The amplifier now runs each branch at three times the
-first cut's current, with a 10 pF lead capacitor across the divider's upper run (amplifier notes,
-Second cut of the amplifier).
+This is the second cut, and every part of the specification is built. Every block of the plan is
+a hand-sized transistor netlist on the kit's sg13g2 devices, and the trim controller runs inside
+ngspice through d_cosim. The error amplifier is drawn (layout/ota.tcl, built by `make layout`). It
+passes the kit's DRC deck and LVS, our own rule script for LU.b and wide metal finds no violation,
+and the benches simulate its extracted layout (amplifier layout notes). The real-number model
+(model/ambro_model.sv) takes its parameters from block runs at each corner and is compared with
+the transistors on the load step (model notes). The controller has a self-checking bench around
+the model and a reset test in Icarus (logic notes), and goes through the kit's stock OpenROAD flow
+(flow/trim_ctrl.tcl, flow notes). The datasheet is doc/datasheet.md.
 
-Every locked row that is built is met except phase_margin (24.3 degrees against 35). The gate-drive
-rows of the plan, the real-number model, the controller's own bench, reset test and flow, two of
-the planted faults and the datasheet are not met or not built yet. They are listed in
-signoff/pending, which CI prints.
+Every locked row is met except phase_margin (24.3 degrees against 35). The plan's gate-drive rows,
+the amplifier's own 8 uA budget and the comparator's offset spread over 30 seeds are missed as
+well. Each stands in signoff/pending, which CI prints, with its best figure and its recorded
+attempts.
 
 ## Results
 
@@ -141,16 +143,25 @@ which `make layout` draws; `make test` runs it):
 
     make rules
 
+The model bench at tt, the controller's bench and reset test around the model, and the
+controller's flow into build/flow, each as the sign-off runs it:
+
+    make model
+    make logic
+    make flow
+
 Runs recorded outside CI, each writing its log to build/runs/ (crossings notes):
 
     make crossings JOBS=4        # each block's shortest bench at the crossed corners
     make comparator_seeds        # comparator offset over 30 seeds at tt and fast_hot, about an hour
     make slow_trim               # start-up with slow_trim high and 1 uF on the board
-    make plots                   # the datasheet's plots in doc/plots/, runs and logs in build/plots/, about 8 minutes
+    make plots                   # the datasheet's plots in doc/plots/, runs and logs in build/plots/, about 10 minutes
 
 They need the machine's tools: ngspice 45 with its Icarus bridge (d_cosim), Icarus Verilog 13, Tcl 8.6, Magic 8.3,
+OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`,
 a Python 3 with the klayout module (`$PYTHON_EXE`, else python3), the IHP SG13G2 kit under `$PDK_ROOT`,
-and `signoff`, the project's sign-off command. Only a run that
+and `signoff`, the project's sign-off command. `make plots` installs matplotlib from PyPI into a
+virtual environment under build/. Only a run that
 ends in `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failures that are all
 listed in signoff/pending, which CI prints.
 
@@ -160,9 +171,11 @@ listed in signoff/pending, which CI prints.
 |---|---|
 | spice/ | one hand-written subcircuit a block, the analog level (ambro_analog.spice) and the top level with the controller (ambro.spice); divider.spice and trim_mux.spice are typed out by tools/gen_divider.tcl |
 | rtl/ | trim_ctrl.sv, the trim controller |
+| model/ | ambro_model.sv, the real-number model of the regulator with its controller |
 | layout/ | ota.tcl, the Magic script that draws the error amplifier |
-| benches/ | ngspice decks, one for each figure |
+| flow/ | the controller's flow script for the stock OpenROAD flow, its constraints and its report reader |
+| benches/ | ngspice decks, one for each figure; model/, the model bench's block decks and its runner; logic/, the controller's Icarus benches and their runner |
 | signoff/ | the sign-off configuration, the specification's locked rows and the pending list |
-| tools/ | the netlist generators, the phase-margin measurement, the layout rule script and the layout's GDS and picture steps |
+| tools/ | the netlist generators, the phase-margin measurement, the layout rule script, the layout's GDS and picture steps, the datasheet's table and its plots |
 | tests/ | unit tests of the measurements, planted faults and their cases |
-| doc/ | the design review table, design notes and the layout picture |
+| doc/ | the datasheet with its plots, the design review table, design notes and the layout picture |

@@ -202,38 +202,41 @@ limit applies to 100 pF only.
 
 ## Plots
 
-The plots are drawn by `make plots`, which runs tools/plots.py on the design of commit 7ba6d1a.
+The plots are drawn by `make plots`, which runs tools/plots.py on the design of commit ec78024.
 Each plot starts its own `signoff sim` run with nominal devices. The waveforms come from a copy of
 the run deck that signoff leaves in the run folder, with a wrdata line added to its control block.
 Wall times are in the plot notes.
 
 ![Load step](plots/load_step.png)
 
-Load step at tt (`signoff sim signoff/ambro.toml load_step --corner tt --samples 0`, commit 7ba6d1a, extracted
-ota),
-vout and the pass gate. The excursion between 2 and 5 us comes from the busy pulse that loads
-code 16 into the latches and turns the search sink on for 1 us, before the step. The model's vout
-will be overlaid on this plot from a CSV file (`make plots MODEL_VOUT=FILE`, header time,vout).
-There is no model yet, so no model curve is drawn.
+Load step at tt (`signoff sim signoff/ambro.toml load_step --corner tt --samples 0`, commit ec78024,
+extracted ota), vout and the pass gate, with the model's vout from the model bench at tt
+(`signoff sim signoff/ambro.toml model --corner tt --samples 0`, same commit, parameters from block
+runs on the extracted ota). The model applies the step 60 us after en, once its own trim is done,
+and its curve is moved 50 us earlier to line up. The excursion of the transistors' vout between 2
+and 5 us comes from the busy pulse that loads code 16 into the latches and turns the search sink
+on for 1 us, before the step.
 
 ![Phase margin](plots/phase_margin.png)
 
 Phase margin over the grid of load current and board capacitance at the three corners, read from
 the figures that the loop bench prints (`signoff sim signoff/ambro.toml loop --corner
 tt,slow_cold,fast_hot --samples 0 --at iload=10u,200u,20m --at cext=1f,300p,1n,3n,30n,300n,600n,1u`,
-commit 7ba6d1a, extracted ota, nominal devices). 33 of the 72 points lie below 35 degrees.
+commit ec78024, extracted ota, nominal devices). 33 of the 72 points lie below 35 degrees.
 
 ![PSRR](plots/psrr.png)
 
 PSRR at tt, 20 mA, 100 pF (`signoff sim signoff/ambro.toml psrr --corner tt --samples 0`,
-commit 7ba6d1a, extracted ota). The copy of the deck sweeps 10 Hz to 100 MHz with the loop closed, wider than the
+commit ec78024, extracted ota). The copy of the deck sweeps 10 Hz to 100 MHz with the loop closed, wider than the
 bench's own 1 kHz to 100 kHz, and the plot checks that its 10 kHz point agrees with the bench's
 figure within 0.1 dB.
 
 ![Start-up and trim](plots/startup.png)
 
 Start-up and trim at tt, 1 mA, 100 pF (`signoff sim signoff/ambro.toml startup --corner tt
---samples 0 --at load_ma=1`, commit 7ba6d1a, extracted ota): en and ready, vout, rst_n and trim_done, and the
+--samples 0 --at load_ma=1`, commit ec78024, extracted ota): en and ready, vout, rst_n and trim_done, and the
 code decoded from trim_code[4:0].
 
-The layout of the error amplifier is drawn in doc/ota_layout.png (`make picture`).
+![Error amplifier layout](ota_layout.png)
+
+The drawn error amplifier with C1 and C2, from build/layout/ota.gds (`make picture`).

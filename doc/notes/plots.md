@@ -9,19 +9,20 @@ installs it into a venv under build/plots/.
 
 ## Wall times
 
-The last `make plots` on the design of commit 7ba6d1a took 489 s (8 min 9 s) in all, on a machine
-with 8 cores of which the script used at most 2. Each line is one step, as the script logs it in
-build/plots/times.txt. The run before it gave the same four PNGs byte for byte.
+The last `make plots`, on a clean clone of commit ec78024, took 571 s in all on a machine with 8
+cores of which the script used at most 2, while other runs shared the machine. Each line is one
+step, as the script logs it in build/plots/times.txt.
 
 | Step | Seconds |
 |---|---|
-| `signoff sim` load_step at tt | 61 |
-| ngspice on the copy of the load_step deck | 55 |
-| `signoff sim` loop at three corners, 72 points, `-j 2` | 114 |
-| `signoff sim` psrr at tt | 5 |
-| ngspice on the copy of the psrr deck | 4 |
-| `signoff sim` startup at tt, 1 mA | 118 |
-| ngspice on the copy of the startup deck | 128 |
+| `signoff sim` load_step at tt | 54 |
+| ngspice on the copy of the load_step deck | 60 |
+| `signoff sim` model at tt | 93 |
+| `signoff sim` loop at three corners, 72 points, `-j 2` | 120 |
+| `signoff sim` psrr at tt | 4 |
+| ngspice on the copy of the psrr deck | 3 |
+| `signoff sim` startup at tt, 1 mA | 121 |
+| ngspice on the copy of the startup deck | 112 |
 
 ## Figures of the plot runs
 
@@ -30,6 +31,7 @@ These runs hold nominal devices, so they differ from the CI run's worst cases wi
 | Plot run | Figure |
 |---|---|
 | load_step at tt | undershoot 121.8 mV, overshoot 126.1 mV |
+| model at tt | model: undershoot 123.7 mV, overshoot 137.2 mV; transistors: 121.8 mV and 126.1 mV |
 | loop at three corners, 72 points | 33 points below 35 degrees, lowest 24.39 degrees at slow_cold with 30 nF and 10 uA |
 | psrr at tt | 47.04 dB at 10 kHz |
 | startup at tt, 1 mA | ready at 3.88 us, rst_n at 7.70 us, trim_done at 34.60 us, code 16, error 0.143% |
