@@ -30,6 +30,38 @@ appears doubled at vout. At fast_hot the mean plus 3 sigma of 6.14 mV moves vout
 is 1.02% of 1.2 V and more than the whole 1% budget of trim_error. Note that trim_error holds only
 10 samples at each corner.
 
+### Attempts at the offset
+
+Each attempt gave one group of matched devices four times the area at the same W/L, so its own
+mismatch halves and its gain, bias and operating point stay put, and ran `signoff sim
+benches/comparator_seeds.toml comparator` on a scratch copy (30 samples, schematic). Diode-connected
+copies of the devices at their bias, also over 30 samples, read a threshold spread of 0.76 mV for
+the input pair (16 um / 4 um), 4.1 mV for the latch pair (4 um / 1 um) and 1.9 mV for the preamp's
+diode loads (2 um / 20 um).
+
+| Attempt | Change | Sigma up, down at tt (mV) | Sigma up, down at fast_hot (mV) |
+|---|---|---|---|
+| | second cut, as drawn | 1.624, 1.609 | 1.968, 1.968 |
+| 1 | input pair 32 um / 8 um | 1.363, 1.318 (27 of 30 samples) | not run |
+| 2 | preamp loads 4 um / 40 um and 2.8 um / 40 um | 1.487, 1.468 | not run |
+| 3 | latch pair 8 um / 2 um | 1.426, 1.414 | not run |
+| 4 | all three | 0.891, 0.905 | 1.197, 1.165 |
+
+In attempt 1 three samples stopped with "timestep too small" at node xbias.enb, so its sigma
+holds the other 27. Read as shares of the variance at tt, the input pair gives about 1.0 mV, the
+latch pair 0.9 mV and the loads 0.75 mV, so the latch's offset is cut by the preamp's gain far less
+than the plan's gain of 15 would give. Every nominal trip point stayed at +0.125 and -0.125 mV.
+
+Attempt 4 meets 1 mV at tt and misses it at fast_hot. It was not kept: with the larger input pair
+the start-up at tt (`signoff sim signoff/ambro.toml startup --corner tt`, nominal devices) still
+ended on code 16, but read 0.419% at 51 us against 0.143% before, and settled within 1% only at
+47.1 us. We think the fourfold gate capacitance of the input pair kicks the fixed tap, which sits
+next to the code-16 tap, when the preamp turns off at the end of the search, and the loop takes
+tens of microseconds to recover. That breaks row trim_half_step (at most 0.2%) and eats the margin
+of settle_time. A larger latch pair and larger loads alone (attempts 2 and 3 together, not run)
+would reach about 1.3 mV at tt by the same shares. The rows stay missed, with 1.624 mV at tt and
+1.968 mV at fast_hot as drawn.
+
 ## Start-up with slow_trim and 1 uF
 
 `make slow_trim` runs benches/slow_trim.sp once at tt with nominal devices. It is the start-up bench
