@@ -50,7 +50,7 @@ diode loads (2 um / 20 um).
 In attempt 1 three samples stopped with "timestep too small" at node xbias.enb, so its sigma
 holds the other 27. Read as shares of the variance at tt, the input pair gives about 1.0 mV, the
 latch pair 0.9 mV and the loads 0.75 mV, so the latch's offset is cut by the preamp's gain far less
-than the plan's gain of 15 would give. Every nominal trip point stayed at +0.125 and -0.125 mV.
+than the preamp's gain near 15 would give. Every nominal trip point stayed at +0.125 and -0.125 mV.
 
 Attempt 4 meets 1 mV at tt and misses it at fast_hot. It was not kept: with the larger input pair
 the start-up at tt (`signoff sim signoff/ambro.toml startup --corner tt`, nominal devices) still
