@@ -69,6 +69,16 @@ module reset_tb;
     repeat (12) half_cycle();
   endtask
 
+  // FRESH RELEASE
+  task automatic fresh_release(input bit slow);
+    rst_n = 1'b0;
+    clk = 1'b0;
+    slow_trim = slow;
+    #HALF;
+    rst_n = 1'b1;
+    #HALF;
+  endtask
+
   // ONE STATE
   // Runs from a fresh release to the rising edge that enters the state, then asserts rst_n
   // in the high phase of that cycle or in its low phase. The state is read 1 ns after the
@@ -78,12 +88,7 @@ module reset_tb;
     string name;
     string phase;
 
-    rst_n = 1'b0;
-    clk = 1'b0;
-    slow_trim = slow;
-    #HALF;
-    rst_n = 1'b1;
-    #HALF;
+    fresh_release(slow);
 
     cycles = 0;
     do begin
@@ -123,12 +128,7 @@ module reset_tb;
   task automatic armed_strobe(input bit slow);
     int cycles;
 
-    rst_n = 1'b0;
-    clk = 1'b0;
-    slow_trim = slow;
-    #HALF;
-    rst_n = 1'b1;
-    #HALF;
+    fresh_release(slow);
 
     cycles = 0;
     do begin
