@@ -70,6 +70,18 @@ test schematic {a bench without an extracted cell is a schematic figure} -body {
     cells [lindex $good 1] {offset (own)}
 } -result {-0.5 -0.5 0.75 met schematic}
 
+test model_source {the model bench's rows name the netlist its parameters come from} -body {
+    cells [lindex $good 1] agreement
+} -result {1.5 1.5 3.5 met {model, from extracted ota}}
+
+test logic_source {the controller's bench is a figure of the model} -body {
+    cells [lindex $good 1] unknown
+} -result {0 0 0 met model}
+
+test flow_source {the flow's rows come from the routed layout} -body {
+    cells [lindex $good 1] slack
+} -result {149.5 149.5 149.5 met {routed layout}}
+
 test stretch {a stretch row takes its status from the notes} -body {
     cells [lindex $good 1] {offset_stretch (stretch)}
 } -result {-0.5 -0.5 0.75 {**missed**, stretch} schematic}

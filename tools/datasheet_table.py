@@ -12,8 +12,9 @@ BEGIN = "<!-- BEGIN datasheet_table -->"
 END = "<!-- END datasheet_table -->"
 COLUMNS = ["Row", "Conditions", "Min", "Typ", "Max", "Unit", "Limit", "Status", "Source", "Runs"]
 
-# Benches whose figures come from the real-number model rather than a netlist
-MODEL_BENCHES = {"model", "logic"}
+# Benches whose figures come from no netlist of the regulator: the controller's benches run around
+# the real-number model, and the flow times the controller's routed layout
+COMMAND_SOURCES = {"logic": "model", "flow": "routed layout"}
 
 
 class TableError(Exception):
@@ -135,14 +136,16 @@ def read_status(run):
 
 
 def bench_source(run, bench):
-    if bench in MODEL_BENCHES:
-        return "model"
+    if bench in COMMAND_SOURCES:
+        return COMMAND_SOURCES[bench]
     decks = sorted(glob.glob(os.path.join(run, "spec", bench, "*", "cells.spice")))
     if not decks:
         raise TableError(f"no run folder with cells.spice for bench {bench} in {run}")
     with open(decks[0]) as handle:
         extracted = re.findall(r"^\* (\w+), extracted by", handle.read(), re.MULTILINE)
-    return "extracted " + ", ".join(extracted) if extracted else "schematic"
+    netlist = "extracted " + ", ".join(extracted) if extracted else "schematic"
+    # The model bench takes the model's parameters from block runs on the run's netlists
+    return f"model, from {netlist}" if bench == "model" else netlist
 
 
 # STATISTICS

@@ -37,3 +37,23 @@ figure = "model.error_pct"
 max = 20
 unit = "%"
 about = "no bench in the run"
+
+[[spec]]
+name = "agreement"
+figure = "model.undershoot_error_pct"
+max = 20
+unit = "%"
+about = "model against the transistors"
+
+[[spec]]
+name = "unknown"
+figure = "logic.reset_unknown_outputs"
+max = 0
+about = "controller bench around the model"
+
+[[spec]]
+name = "slack"
+figure = "flow.setup_slack_ns"
+min = 0
+unit = "ns"
+about = "routed controller"

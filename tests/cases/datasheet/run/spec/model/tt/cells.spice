@@ -1,0 +1,3 @@
+* ota, extracted by Magic
+.subckt ota a b
+.ends

@@ -55,7 +55,7 @@ attempts.
 
 ## Results
 
-Run C is `.ci/run` on a clean clone of commit 718ee89, with an empty HOME. Every bench that holds
+Run D is `.ci/run` on a clean clone of commit 769cc61, with an empty HOME. Every bench that holds
 the error amplifier simulates its extracted layout; the other blocks are schematics with the kit's
 junction areas and estimated wire loads. Figures are the worst case over the row's corners and
 mismatch samples.
@@ -63,10 +63,10 @@ mismatch samples.
 | Row | Limit | Figure (worst) | Where | Status |
 |---|---|---|---|---|
 | vout_typical | at most 1% | 0.143% | tt | met |
-| vout_corners | at most 1% | 0.223% | slow_cold | met |
+| vout_corners | at most 1% | 0.2225% | slow_cold | met |
 | trim_error | at most 1% | 0.551% | fast_hot, sample 3 (30 runs) | met |
 | vout_noload | at most 1% | 0.279% | fast_hot | met |
-| settle_time | at most 50 us | 49.1 us | fast_hot, sample 3 | met |
+| settle_time | at most 50 us | 47.1 us | fast_hot, sample 3 | met |
 | undershoot | at most 200 mV | 141.9 mV | fast_hot, sample 3 | met |
 | overshoot | at most 200 mV | 138.3 mV | fast_hot, sample 3 | met |
 | phase_margin | at least 35 deg | 24.3 deg | slow_cold, 30 nF, 10 uA | pending (117 of 216 points met) |
@@ -76,12 +76,17 @@ mismatch samples.
 | iq | at most 40 uA | 29.8 uA | tt, sample 4 | met |
 | iq_stretch (stretch) | at most 20 uA | 29.8 uA | tt, sample 4 | missed, gates nothing |
 | undershoot_stretch (stretch) | at most 120 mV | 141.9 mV | fast_hot, sample 3 | missed, gates nothing |
-| model_agreement, logic_bench, logic_reset, flow_* | | not built | | pending |
+| model_agreement | at most 20% | 3.31% | fast_hot (model against extracted ota) | met |
+| logic_bench | 0 failed cases | 0 | controller bench around the model | met |
+| logic_reset | 0 unknown outputs | 0 | reset test in Icarus | met |
+| flow_violations | 0 | 0 | routed controller, stock flow | met |
+| flow_setup_slow, flow_setup_fast | at least 0 ns | 149.16 ns, 149.66 ns | slow, fast Liberty, 5% derate | met |
+| flow_hold_slow, flow_hold_fast | at least 0 ns | 0.361 ns, 0.159 ns | slow, fast Liberty, 5% derate | met |
 | code_nominal (own) | 16 | 16 | tt | met |
 | trim_half_step (own) | at most 0.2% | 0.143% | tt | met |
-| noload_trim_error (own) | at most 1% | 0.154% | tt, no load | met |
+| noload_trim_error (own) | at most 1% | 0.018% | tt, no load | met |
 | startup_peak (own) | at most 1.32 V | 1.235 V | fast_hot | met |
-| vout_at_reset (own) | at least 1 V | 1.069 V | slow_cold | met |
+| vout_at_reset (own) | at least 1 V | 1.068 V | slow_cold | met |
 | trim_kept (own) | 1 | 1 | all 3 corners | met |
 | ramp_peak (own) | at most 1.32 V | 1.234 V | tt, 1 us ramp | met |
 | ramp_trim_error (own) | at most 1% | 0.467% | tt, 100 us ramp | met |
@@ -90,13 +95,17 @@ mismatch samples.
 | code_static (own) | 16 | 16 | tt | met |
 | code_monotonic (own) | no step down | 0 | tt | met |
 | fix_ratio (own) | within 0.05% | -0.0044% | tt | met |
+| model_undershoot (own) | at most 200 mV | 144.5 mV | fast_hot, model | met |
+| model_overshoot (own) | at most 200 mV | 145.1 mV | fast_hot, model | met |
 | drive_sink (own) | at least 200 uA | 9.0 uA | slow_cold | pending |
 | drive_source (own) | at least 200 uA | 7.4 uA | slow_cold | pending |
 | ota_iq (own, amplifier alone, signoff/ota.toml) | at most 8 uA | 25.2 uA | tt | pending |
 
 The amplifier's layout passes the kit's DRC deck and LVS in the same run (signoff/ota.toml), and
-both planted faults are caught: the cut bias start-up by bias_startup, and the narrowed Metal3
-track pitch by our rule script. Over the 30 start-up samples the trimmed error has a mean of 0.24%
+the four planted faults are caught: the cut bias start-up by bias_startup, the pass device's width
+short of a digit by the model's own undershoot row (1210 mV at fast_hot), the trim latches' load
+sense inverted by logic_bench (12 failed cases), and the narrowed Metal3 track pitch by our rule
+script. Over the 30 start-up samples the trimmed error has a mean of 0.24%
 and a sigma of 0.15%, so mean plus three sigma is 0.69%. The comparator's offset sigma over 30
 seeds is 1.62 mV at tt and 1.97 mV at fast_hot (`make comparator_seeds`, schematic), over the
 1 mV it was sized for. The margin and crossover at every point of the grid, on the schematic,
@@ -104,27 +113,35 @@ are in the loop notes.
 
 ## CI time
 
-Run C took 17 min 35 s of wall time and 127 CPU-minutes (user time) on 8 cores. The table gives,
-for each bench, the sum of the wall times of its ngspice runs (each run is one thread on an
-otherwise idle core, so this is close to its CPU time).
+Run D took 26 min 2 s of wall time and 170 CPU-minutes (10200 s user, 89 s system, from
+/usr/bin/time) on 8 cores. The table gives, for each bench, the sum of the wall times of its
+runs: for ngspice benches from each run.sp to its run.log, for the project's command benches
+(model, logic, flow) from each command's start to its log. With all 8 cores busy, these times
+are longer than on an idle core.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| startup | 34 | 3169 |
-| iq | 8 | 1176 |
-| line | 15 | 746 |
-| load_step | 15 | 700 |
-| loop | 216 | 592 |
-| vin_ramp | 4 | 491 |
-| trim_hold | 3 | 270 |
-| comparator | 2 | 219 |
-| code_sweep | 1 | 162 |
-| drive | 3 | 70 |
-| psrr | 16 | 35 |
-| bias | 3 | 8 |
+| startup | 34 | 3882 |
+| iq | 8 | 1433 |
+| load_step | 15 | 847 |
+| line | 15 | 740 |
+| loop | 216 | 668 |
+| vin_ramp | 4 | 634 |
+| trim_hold | 3 | 415 |
+| model | 3 | 274 |
+| comparator | 2 | 257 |
+| code_sweep | 1 | 214 |
+| logic | 1 | 196 |
+| flow | 1 | 121 |
+| drive | 3 | 84 |
+| psrr | 16 | 41 |
+| bias | 3 | 10 |
 | divider | 3 | 1 |
 
-On a 2-core machine the same work needs about 65 minutes of simulation, inside CI's 120 minutes.
+The planted faults of signoff/ambro.toml took 170 s of wall time in the same run. On a 2-core
+machine the same work needs about 170 / 2 = 85 minutes of CPU per core plus the serial tail of
+the build, the tests and the flow, an estimate of about 95 minutes, inside CI's 120 minutes; it
+has not been run on 2 cores.
 
 ## Use
 
