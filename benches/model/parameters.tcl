@@ -11,14 +11,19 @@ proc number {text what} {
     return [expr {double($text)}]
 }
 
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Columns of a wrdata file, as a list of rows of numbers.
 proc read_rows {path {columns 2}} {
     if {![file exists $path]} {
         error "$path is missing"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [read_file $path]
     set rows {}
     foreach line [split $text \n] {
         if {[string trim $line] eq ""} {
@@ -27,11 +32,7 @@ proc read_rows {path {columns 2}} {
         if {[llength $line] != $columns} {
             error "$path: '$line' does not have $columns columns"
         }
-        set row {}
-        foreach field $line {
-            lappend row [number $field $path]
-        }
-        lappend rows $row
+        lappend rows [lmap field $line {number $field $path}]
     }
     if {[llength $rows] < 2} {
         error "$path holds [llength $rows] rows"
@@ -50,11 +51,7 @@ proc echoed {log key count} {
         if {[llength $fields] != $count} {
             error "'$line' does not have $count values after $key"
         }
-        set values {}
-        foreach field $fields {
-            lappend values [number $field $key]
-        }
-        lappend found $values
+        lappend found [lmap field $fields {number $field $key}]
     }
     if {![llength $found]} {
         error "no '$key' line in the log"
@@ -169,11 +166,8 @@ proc divider_parameters {tap_lines lead_line vout} {
 # NETLIST
 # Element lines of one subcircuit, continuations joined and comments cut.
 proc subcircuit_lines {path name} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
     set joined {}
-    foreach line [split $text \n] {
+    foreach line [split [read_file $path] \n] {
         set line [string trim [lindex [split $line ";"] 0]]
         if {[string match +* $line] && [llength $joined]} {
             lset joined end "[lindex $joined end] [string range $line 1 end]"
@@ -230,9 +224,7 @@ proc transistors {lines model gate first second} {
         if {$g ne $gate} {
             continue
         }
-        if {$drain eq $first && $source eq $second} {
-            lappend found [lrange $words 6 end]
-        } elseif {$drain eq $second && $source eq $first} {
+        if {($drain eq $first && $source eq $second) || ($drain eq $second && $source eq $first)} {
             lappend found [lrange $words 6 end]
         }
     }

@@ -16,13 +16,6 @@ set netlist [file normalize $env(SIGNOFF_NETLIST)]
 set vdd [number $env(SIGNOFF_VDD) SIGNOFF_VDD]
 set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # NGSPICE
 # A deck's first line is its title; the corner's models and the cells under
 # test go in after it.
