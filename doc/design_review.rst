@@ -27,7 +27,9 @@ specification, the architecture and the locked rows. A second review of the plan
      - Fixed tap on the wrong side of the code-16 tap, so the floor search lands 0.4% low.
      - serious
      - Fixed tap at ratio 0.4990, one unit toward ground, trip at 1.2024 V.
-     - Rows ``code_nominal`` (code 16 at tt) and ``trim_half_step`` (within 0.2% at tt).
+     - Rows ``code_nominal`` (code 16 at tt) and ``trim_half_step`` (within 0.2% at tt). Case
+       ``nominal`` of the controller's bench around the real-number model ends on code 16 (row
+       ``logic_bench``, 0 failed cases in CI run D of commit 769cc61).
    * - 3
      - ready was a timer only: the search ran at low VIN, rst_n followed vout, and the shifters had
        no defined state.
@@ -35,7 +37,11 @@ specification, the architecture and the locked rows. A second review of the plan
      - UVLO in ready; reset_gen holds rst_n at ground until ready and vout good; shift_latch and
        shift_up forced from the VIN side while ready is low.
      - Bench ``vin_ramp`` with en tied to VIN ramping over 100 us at tt and slow_cold (rows
-       ``ramp_peak``, ``ramp_trim_error``); row ``vout_at_reset`` in every startup run.
+       ``ramp_peak``, ``ramp_trim_error``); row ``vout_at_reset`` in every startup run. In the
+       controller's bench around the model, cases ``en_drop`` and ``vin_dip`` take ready low in
+       the middle of a search and check a fresh search after it (row ``logic_bench``); the reset
+       test counts unknown outputs after a reset in every state (row ``logic_reset``, 0 in CI
+       run D).
    * - 4
      - Pass leakage at fast_hot exceeds the divider current at no load, so vout drifts up.
      - fatal
@@ -74,21 +80,25 @@ specification, the architecture and the locked rows. A second review of the plan
      - 2 pF on the fixed tap; benches draw 0.45 pC an edge from vout.
      - Every bench with the controller draws the edge charge. Bench ``code_sweep`` sets each of
        the 32 codes by a load pulse and reads the fixed tap against vref with busy low (rows
-       ``code_static``, against the controller's code 16, and ``code_monotonic``). At tt the
-       sweep gives code 17 where the controller lands on 16; ``code_static`` is pending.
+       ``code_static``, against the controller's code 16, and ``code_monotonic``); after the
+       change of R6 both are met in CI run D of commit 769cc61. The real-number model draws the
+       same 0.45 pC an edge.
    * - 10
      - CI time near 60 minutes.
      - serious
      - Five load-step samples, startup ends 5 us after done, faults on short benches.
-     - Wall times are recorded in the README: one slow_cold startup run took 238 s and the
-       whole ``signoff run`` 44 min 28 s on 8 cores; CI on a clean clone took 43 min 24 s,
-       over the 30-minute aim. Not yet fixed.
+     - Wall times are recorded in the README. The first whole ``signoff run`` took 44 min 28 s
+       on 8 cores, over the 30-minute aim. CI run D on a clean clone of commit 769cc61, with the
+       model, logic and flow benches, took 26 min 2 s and 170 CPU-minutes on 8 cores (see R8).
    * - R1
      - A permitted 200 mV undershoot after trim, with the clock stopped, takes vout to the reset
        threshold, clears done and reloads code 16.
      - serious
      - vout-good is latched in the VIN domain, so once set only ready going low asserts rst_n.
      - Bench ``trim_hold``: 10 uA to 20 mA and back after trim, clock stopped (row ``trim_kept``).
+       Case ``load_step`` of the controller's bench around the model does the same with the clock
+       stopped and checks that code 12, found before the step, is still held and latched after
+       it, where a reset would reload code 16 (row ``logic_bench``).
    * - R2
      - Benches with a static code turned the 100 uA search sink on, so they measured about 110 uA
        where the row asks for 10 uA.
@@ -101,8 +111,9 @@ specification, the architecture and the locked rows. A second review of the plan
      - Nothing held the pass device off while VIN rose with en high, so vout charged toward 1.8 V.
      - serious
      - The gate pull-up is driven by ready, which is low by default while VIN ramps.
-     - Bench ``vin_ramp`` with a 1 us ramp (row ``ramp_peak``). The gate is held, but vout
-       still peaks at 1.49 V at tt from the amplifier's start-up overshoot; the row is pending.
+     - Bench ``vin_ramp`` with a 1 us ramp (row ``ramp_peak``). The first cut held the gate but
+       peaked at 1.49 V at tt from the amplifier's start-up overshoot; in CI run D of commit
+       769cc61 (extracted amplifier) the peak is 1.234 V at tt, and the row is met.
    * - R4
      - The gate drive is an order of magnitude short of the plan's 200 uA on a 50 mV error, so
        the first cut missed undershoot, overshoot and the start-up peak at fast_hot.
@@ -154,9 +165,10 @@ specification, the architecture and the locked rows. A second review of the plan
      - serious
      - No sample count or grid point was cut. The start-up runs grew by about 30% with the later
        read, and the code sweep doubled.
-     - The README records the whole CI's wall time and CPU time with a table of the CPU time of
-       each bench: 17 min 35 s and 127 CPU-minutes on 8 cores for a clean clone of commit 718ee89,
-       about 65 minutes of simulation on 2 cores.
+     - The README records the whole CI's wall time and CPU time with a table of the time of
+       each bench: 17 min 35 s and 127 CPU-minutes on 8 cores for a clean clone of commit 718ee89;
+       26 min 2 s and 170 CPU-minutes for CI run D of commit 769cc61, which adds the model, logic
+       and flow benches and two planted faults, an estimated 95 minutes on 2 cores (not run).
    * - R9
      - The phase-margin script was tested only on responses that its test computes, so the sign
        of i(vinject) in a real ngspice run was never checked.
