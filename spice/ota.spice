@@ -25,7 +25,7 @@ xpc pc pc vin vin sg13_hv_pmos w=1u l=4u ng=1
 
 * LEVEL SHIFTER FOR REF
 * Folded flipped follower: sr sits one VSG above ref and sources whatever the quad draws.
-xs13r xr refi sr sr sg13_hv_pmos w=8u l=2u ng=1
+xs13r xr ref sr sr sg13_hv_pmos w=8u l=2u ng=1
 xsink_r xr ip vss vss sg13_hv_nmos w=8u l=4u ng=2 ; 3 uA, half returns through xcg_r
 xcg_r yr nc xr vss sg13_hv_nmos w=4u l=1u ng=1
 xload_r yr pb vin vin sg13_hv_pmos w=4u l=4u ng=1 ; 1.5 uA
@@ -38,18 +38,12 @@ xcg_f yf nc xf vss sg13_hv_nmos w=4u l=1u ng=1
 xload_f yf pb vin vin sg13_hv_pmos w=4u l=4u ng=1
 xf_f sf yf vin vin sg13_hv_pmos w=4u l=1u ng=1
 
-* INPUT ATTENUATOR
-* Halves the main path's gain against C1 and C2, which sets the phase margin where the board
-* capacitor dominates. The series arm keeps the reference pin from the fb swing.
-xrref ref refi vss rhigh w=0.5u l=18u b=0 ; 59 kOhm
-xratt refi fb vss rhigh w=0.5u l=40u b=0 ; 130 kOhm, about 0.37 of the difference with the tap's 150 kOhm
-
 * INPUT QUAD
 * Each device sees its own input against the other input shifted up, so the current grows without a tail limit.
 x1a da fb sr sr sg13_hv_pmos w=8u l=2u ng=1 ; 1.5 uA, same density as the shifter
 x1b fl fb sr sr sg13_hv_pmos w=8u l=2u ng=1
-x2a db refi sf sf sg13_hv_pmos w=8u l=2u ng=1
-x2b fr refi sf sf sg13_hv_pmos w=8u l=2u ng=1
+x2a db ref sf sf sg13_hv_pmos w=8u l=2u ng=1
+x2b fr ref sf sf sg13_hv_pmos w=8u l=2u ng=1
 
 * RECYCLING MIRRORS
 * The difference of the a-halves flows through rboost_a and rboost_b and lifts one mirror gate while it drops the other.
@@ -71,18 +65,13 @@ xcp_l dl pc pl pl sg13_hv_pmos w=60u l=0.5u ng=6
 
 * LOADS
 x5 pl dl psl vin sg13_hv_pmos w=40u l=0.5u ng=4 ; 9 uA
-xmyp out dl ps vin sg13_hv_pmos w=38.5u l=0.5u ng=4 ; no cascode, so out reaches VIN; 4% under x5 against the offset of the unequal drains
-xrp vin ps vss rppd w=0.5u l=5.7u b=0 ; 3 kOhm, C2's current lifts the VSG of MyP by 30 mV when the load falls
-xrp_l vin psl vss rppd w=0.5u l=5.7u b=0
+xmyp out dl ps vin sg13_hv_pmos w=40u l=0.5u ng=4 ; no cascode, so out reaches VIN
+xrp vin ps vss rppd w=0.5u l=3.8u b=0 ; 2 kOhm, kept low because C2 brings VIN ripple in here
+xrp_l vin psl vss rppd w=0.5u l=3.8u b=0
 
 * FT&FC COUPLING
 xc1 nr vout cap_cmim w=164u l=164u ; 40 pF, bottom plate on vout, which its parasitic does not slow
 xc2 ps vout cap_cmim w=164u l=164u ; 40 pF
 
-* SUPPLY FEEDFORWARD
-* Cc ties the gate to vout, so VIN ripple would need an error to move the gate with VIN.
-* This branch feeds the ripple current into the fold instead; the resistor keeps the
-* capacitor from loading fr above 200 kHz.
-xcx cx vin cap_cmim w=103u l=103u ; 16 pF, about three times Cc
-xrx fr cx vss rppd w=0.5u l=98u b=0 ; 50 kOhm
+
 .ends
