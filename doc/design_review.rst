@@ -178,6 +178,48 @@ specification, the architecture and the locked rows. A second review of the plan
      - ``make unit``: test ``ngspice_two_pole`` reads 51.90 degrees at 782 kHz against the closed
        form, within 0.2 degrees and 1%, and fails when ngspice is missing. Test
        ``ngspice_break_as_loop_bench`` keeps the case deck's break equal to the loop bench's.
+   * - 14
+     - A sense copy of the pass device cannot supply the 200 uA gate drive: at 10 uA of load a
+       1:100 copy carries 0.1 uA and a boost grown from it takes about 1.9 us.
+     - serious
+     - The sense copy may only lower the gate impedance with load. The drive must come from the
+       error with a limit (R11). The gate stage tried against R10 used a 1:88 copy as the load
+       of an NMOS common-source stage, for impedance only, and was not kept.
+     - Rows ``drive_sink`` and ``drive_source`` at every corner (pending); row ``overshoot``
+       with samples.
+   * - R10
+     - Phase margin 24.3 degrees at slow_cold with 30 nF and 10 uA, 99 of the 216 values under 35:
+       where the board capacitor's pole is dominant the gate integrates too, between the gate
+       pole near 10 kHz and the zero of C1 and C2 against the main path near 430 kHz.
+     - serious
+     - None kept. The margin formula of the loop notes was checked against the three worst
+       points and each lever was weighed with it. Cutting the main path's gain to 0.37 with an
+       input attenuator, with a supply feedforward for PSRR, met the margin on the schematic
+       (36.6 degrees over 216 values) but broke the trim at no load (1.08%, code 13, peak
+       1.569 V) and left the overshoot at 192.6 mV extracted, so the second cut stays. A gate
+       stage with a sense copy of the pass was unstable at small board capacitors (-134 degrees)
+       and degeneration of the quad reached 29 degrees. The structure needs a pull-up that
+       answers large errors on its own first (R11).
+     - Row ``phase_margin`` (pending with its best figure); loop and amplifier notes (Levers
+       weighed, Attempt at a third cut) with each attempt's figures and hand analysis.
+   * - R11
+     - Gate drive of 9.0 uA (sink) and 7.4 uA (source) against 200 uA: the boost of the
+       recycling mirrors is the main path's gain.
+     - serious
+     - None built. Three attempts on the attempted third cut (rboost 100 and 200 kOhm,
+       degeneration cut) raised the drive to 18.9 uA at most and lowered the margin to 19.7
+       degrees, because the same gain sets both. The drive must come from a limited boost that
+       acts only on large errors, a new loop to be reviewed before it is built.
+     - Rows ``drive_sink`` and ``drive_source`` (pending); rows ``undershoot`` and
+       ``overshoot`` with samples, met in CI run E.
+   * - R14
+     - The drawn amplifier took 154,330 um2, 8.6 times the reference design's whole regulator,
+       with C1 and C2 beside a sparse block of device rows.
+     - minor
+     - The device rows and every spine but ref and fb are drawn under C1 and C2, whose units grow
+       to 67 um. The block is 203 um by 295 um, 59,983 um2.
+     - signoff/ota.toml (DRC, LVS, the track-pitch fault) and ``make rules`` in CI run E; the
+       area in the README and the layout notes.
 
 Proposed gate buffer
 --------------------

@@ -56,34 +56,26 @@ set resistors {
     xrp_l     rppd  {vin psl vss} {0.5 3.8 1}
 }
 set capacitors {
-    xc1    {nr vout}    {164 164 3 2}
-    xc2    {ps vout}    {164 164 3 2}
+    xc1    {nr vout}    {164 164 5 6}
+    xc2    {ps vout}    {164 164 5 6}
 }
 set ports {vin vss en ref fb out vout ip}
-# Nets that may not run under the capacitor plates, which sit on vout
-set quiet {ref fb}
 
 # FLOORPLAN
 # Rows from the bottom. A name is one unit of that device; dn:X and dp:X are dummies of
 # X's unit size tied to vss or vin; | leaves a wider gap. Every unit of a device has the
 # same size, its share of the schematic width.
-# The rows of plate_rows lie under the capacitor arrays. The rows of open_rows lie above the
-# arrays, outside the plates; only they may carry a quiet net, and only on gates.
-# A device that no row names is drawn as one unit in a row of its own, at the end of
-# open_rows when it touches a quiet net and of plate_rows otherwise.
-set plate_rows {
+set rows {
     {dn:xsink_r xsink_r xsink_f xpb_sink xsink_f xsink_r xbn xsink_r xsink_f xpb_sink xsink_f xsink_r dn:xsink_r
-     | xpc_sink}
+     | xpc_sink | xnc | xinv_n xoff_nb xoff_nc xoff_g}
     {dp:xpb xload_r xload_f xpb xnc_src xpb xload_f xload_r dp:xpb | xpc
      | xinv_p xoff_pb xoff_pc xoff_dl xoff_yr xoff_yf}
+    {dp:x1a x1a x2a x1b x2b xs13r xs13f xs13f xs13r x2b x1b x2a x1a dp:x1a}
     {dn:xcg_r xcg_r xcg_f xcg_f xcg_r dn:xcg_r | dn:x3a x3a x4a dn:x3a
      | dn:xmyn xmyn x4b x4b xmyn dn:xmyn}
-    {dn:xcn_l xcn_l xcn_r xcn_r xcn_l dn:xcn_l | xnc | xinv_n xoff_nb xoff_nc xoff_g}
+    {dn:xcn_l xcn_l xcn_r xcn_r xcn_l dn:xcn_l}
     {dp:xf_r xf_r xf_f xf_f xf_r dp:xf_r | dp:x5 x5 xmyp xmyp x5 dp:x5 | xcp_l}
     {xrboost_a xrboost_b | xrdeg_a xrdeg_b | xrn xrn_l | xrp xrp_l}
-}
-set open_rows {
-    {dp:x1a x1a x2a x1b x2b xs13r xs13f xs13f xs13r x2b x1b x2a x1a dp:x1a}
 }
 
 # PITCHES (um)
@@ -94,18 +86,6 @@ set track 0.9
 set wire 0.4
 set spine_pitch 1.0
 set band_margin 1.5
-set spine_gap 3.0
-# Capacitor arrays: MIM space (MIM.b), Metal5 enclosure of MIM (MIM.c), largest MIM (MIM.g, um2),
-# space between two arrays, height of a band of top-plate taps, the TopMetal1 space of a tap
-# from the other array's plate (at least 1.64, TM1.b), and the clearance between the plates and
-# the open rows. A band holds tap_space, a 1.6 um island and 0.6 um of Metal5 space (Mn.f).
-set mim_space 0.6
-set mim_enclosure 0.6
-set mim_max 5625.0
-set array_gap 2.0
-set tap_band 4.0
-set tap_space 1.7
-set plate_clear 3.0
 
 # HELPERS
 proc on_grid {value} {
@@ -139,27 +119,6 @@ proc place {instance device x y parameters} {
     set bounds [box values]
     select clear
     return $bounds
-}
-
-# Moves an instance by dx, dy (um).
-proc shift {instance dx dy} {
-    select cell $instance
-    if {abs($dx) > 0.0005} {
-        move [expr {$dx > 0 ? "e" : "w"}] [expr {abs($dx)}]um
-    }
-    if {abs($dy) > 0.0005} {
-        move [expr {$dy > 0 ? "n" : "s"}] [expr {abs($dy)}]um
-    }
-    select clear
-}
-
-# Nets of a device of either table.
-proc device_nets {name} {
-    global mos resistors
-    if {[dict exists $mos $name]} {
-        return [lindex [dict get $mos $name] 1]
-    }
-    return [lindex [dict get $resistors $name] 1]
 }
 
 # Terminal points of one unit: a list of {net side x y}, side up for gates and down for the rest.
@@ -249,65 +208,10 @@ select top cell
 snap internal
 
 array set device_count {}
-foreach row [concat $plate_rows $open_rows] {
+foreach row $rows {
     foreach token $row {
-        if {$token eq "|"} {
-            continue
-        }
-        set name [expr {[string match d?:* $token] ? [string range $token 3 end] : $token}]
-        if {![dict exists $mos $name] && ![dict exists $resistors $name]} {
-            error "floorplan: $token names no device of the tables"
-        }
-        if {![string match d?:* $token]} {
-            incr device_count($name)
-        }
-    }
-}
-
-# Devices that no row names, one unit each
-set spare {}
-set spare_open {}
-foreach name [concat [dict keys $mos] [dict keys $resistors]] {
-    if {[info exists device_count($name)]} {
-        continue
-    }
-    set device_count($name) 1
-    set touches 0
-    foreach net [device_nets $name] {
-        if {$net in $quiet} {
-            set touches 1
-        }
-    }
-    if {$touches} {
-        lappend spare_open $name
-    } else {
-        lappend spare $name
-    }
-}
-if {[llength $spare]} {
-    puts "floorplan: not in a row, drawn in a row of their own under the plates: $spare"
-    lappend plate_rows $spare
-}
-if {[llength $spare_open]} {
-    puts "floorplan: not in a row, drawn in a row of their own above the plates: $spare_open"
-    lappend open_rows $spare_open
-}
-
-# A quiet net stays off the rows under the plates, and off the down bands of the open rows,
-# whose tracks lie under the plates' top edge
-foreach row $plate_rows {
-    foreach side {down up} {
-        foreach net [row_nets $row $side] {
-            if {$net in $quiet} {
-                error "floorplan: a row under the plates carries $net: [join $row]"
-            }
-        }
-    }
-}
-foreach row $open_rows {
-    foreach net [row_nets $row down] {
-        if {$net in $quiet} {
-            error "floorplan: $net is a source, drain, bulk or resistor end in an open row, and its track would run under the plates"
+        if {$token ne "|" && ![string match d?:* $token]} {
+            incr device_count($token)
         }
     }
 }
@@ -318,12 +222,7 @@ set bands {}
 set row_top 0.0
 set unit_index 0
 set right_edge 0.0
-set left_edge 1e9
-set open_bottom 1e9
-set row_index 0
-foreach row [concat $plate_rows $open_rows] {
-    set open [expr {$row_index >= [llength $plate_rows]}]
-    incr row_index
+foreach row $rows {
     set down_nets [row_nets $row down]
     set up_nets [row_nets $row up]
     set row_y [expr {$row_top + 2 * $band_margin + [llength $down_nets] * $track + 2.0}]
@@ -440,10 +339,6 @@ foreach row [concat $plate_rows $open_rows] {
         set x [expr {$x2 + $unit_gap}]
         set row_top [expr {max($row_top, $y2)}]
         set right_edge [expr {max($right_edge, $x2)}]
-        set left_edge [expr {min($left_edge, $x1)}]
-        if {$open} {
-            set open_bottom [expr {min($open_bottom, $y1)}]
-        }
     }
 
     # Track heights of both bands
@@ -463,7 +358,7 @@ foreach row [concat $plate_rows $open_rows] {
 }
 
 # SPINES
-# One vertical Metal4 line per net, right of the rows; every track and plate tap ends on it.
+# One vertical Metal4 line per net, right of the rows; every track and capacitor bar ends on it.
 set nets $ports
 foreach band $bands {
     foreach side {down up} {
@@ -472,48 +367,40 @@ foreach band $bands {
         }
     }
 }
-set plate_nets {}
 foreach {name entry} $capacitors {
     lappend nets {*}[lindex $entry 0]
-    set net [lindex $entry 0 0]
-    if {$net ni $plate_nets && $net ni $ports} {
-        lappend plate_nets $net
-    }
 }
 # A supply spine or two free pitches keep ref and fb apart from every signal spine.
 # Beside the en and fb spines, ref took 67 fF of coupling, and the regulator's start-up with the
 # extracted block stopped on a too-small time step at vref.
-# The top-plate nets take the ends of the column, so that the TopMetal1 taps of two arrays that
-# share a band lie far apart; a - is a free pitch.
 set input_group {ref vss fb vin}
-set order [lrange $plate_nets 0 0]
+set spine_nets {}
 foreach net $ports {
     if {$net ni $input_group} {
-        lappend order $net
-    }
-}
-lappend order - - {*}$input_group - -
-foreach net [lsort -unique $nets] {
-    if {$net ni $order && $net ni $plate_nets} {
-        lappend order $net
-    }
-}
-foreach net [lrange $plate_nets 1 end] {
-    lappend order - - - $net
-}
-set spine_left [expr {$right_edge + $spine_gap}]
-set spine_nets {}
-set k 0
-foreach net $order {
-    if {$net ne "-"} {
         lappend spine_nets $net
-        set spine_x($net) [expr {$spine_left + $k * $spine_pitch}]
-        set spine_low($net) 1e9
-        set spine_high($net) -1e9
     }
-    incr k
 }
-set spine_right [expr {$spine_left + ($k - 1) * $spine_pitch}]
+lappend spine_nets {*}$input_group
+foreach net [lsort -unique $nets] {
+    if {$net ni $spine_nets} {
+        lappend spine_nets $net
+    }
+}
+set spine_left [expr {$right_edge + 10.0}]
+set k 0
+foreach net $spine_nets {
+    if {$net eq [lindex $input_group 0]} {
+        incr k 2
+    }
+    set spine_x($net) [expr {$spine_left + $k * $spine_pitch}]
+    set spine_low($net) 1e9
+    set spine_high($net) -1e9
+    incr k
+    if {$net eq [lindex $input_group end]} {
+        incr k 2
+    }
+}
+set spine_right [expr {$spine_left + $k * $spine_pitch}]
 
 proc reach {net y} {
     global spine_low spine_high
@@ -522,6 +409,7 @@ proc reach {net y} {
 }
 
 # STUBS AND TRACKS
+set track_spans {}
 foreach band $bands {
     lassign $band tracks terminals
     array unset track_left
@@ -543,111 +431,80 @@ foreach band $bands {
             [expr {$spine_x($net) + $wire / 2}] [expr {$ty + $wire / 2}]
         via via3 $spine_x($net) $ty $wire $wire
         reach $net $ty
+        lappend track_spans $ty
     }
 }
 set rows_top $row_top
 
 # CAPACITORS
-# Each array is a grid of MIM units, one generator cell a column, with the columns MIM.b apart,
-# so that their Metal5 overlaps. A Metal5 sheet and a TopMetal1 sheet over the whole array join the
-# columns. The arrays hang from the plate top, in the table's order, and cover the rows of
-# plate_rows and the spines. The bottom plate drops to its spine through Via4 under the sheet.
-# The top plate needs a Metal5 island outside the bottom plate: a TopMetal1 tab leaves the plate's
-# edge into a band beside the array, and a TopVia1 and a Via4 on the island reach the spine.
-# Two arrays share the band between them; an array without a partner has its band below.
-proc cap_array {name left top} {
-    global capacitors mim_space mim_enclosure mim_max
+# Columns of MIM units from the generator, which joins the plates within a column. Under each
+# column a TopMetal1 tab and a Metal5 tab drop the plates to Metal4 and onto two Metal3 bars.
+proc cap_column_taps {cx yb top bottom} {
+    rect metal5 [expr {$cx + 3}] [expr {$yb - 4}] [expr {$cx + 6}] [expr {$yb + 0.3}]
+    rect via4 [expr {$cx + 4}] [expr {$yb - 3.8}] [expr {$cx + 5}] [expr {$yb - 2.8}]
+    rect metal4 [expr {$cx + 4}] [expr {$yb - 6}] [expr {$cx + 5}] [expr {$yb - 2.8}]
+    rect via3 [expr {$cx + 4.1}] [expr {$yb - 6}] [expr {$cx + 4.9}] [expr {$yb - 5.2}]
+
+    rect metal6 [expr {$cx - 6}] [expr {$yb - 4.5}] [expr {$cx - 3}] [expr {$yb + 4}]
+    rect metal5 [expr {$cx - 5.5}] [expr {$yb - 7.5}] [expr {$cx - 3.5}] [expr {$yb - 2.5}]
+    rect via5 [expr {$cx - 5}] [expr {$yb - 4}] [expr {$cx - 4}] [expr {$yb - 3}]
+    rect via4 [expr {$cx - 5}] [expr {$yb - 7}] [expr {$cx - 4}] [expr {$yb - 6}]
+    rect metal4 [expr {$cx - 5}] [expr {$yb - 8.6}] [expr {$cx - 4}] [expr {$yb - 6}]
+    rect via3 [expr {$cx - 4.9}] [expr {$yb - 8.6}] [expr {$cx - 4.1}] [expr {$yb - 7.8}]
+}
+
+proc cap_array {name x yb} {
+    global capacitors spine_x
     lassign [dict get $capacitors $name] nets size
+    lassign $nets top bottom
     lassign $size w l columns rows
     set side [expr {floor(sqrt(double($w) * $l / ($columns * $rows)) * 100) / 100.0}]
-    if {$side * $side > $mim_max} {
-        error "$name: units of $side um square exceed $mim_max um2 (MIM.g); give it more columns or rows"
-    }
-    set x $left
-    set right $left
-    set bottom $top
+    set right $x
+    set height 0
     for {set c 0} {$c < $columns} {incr c} {
-        # The generator's own limit is 30 um a side; the kit's rule is the area (MIM.g)
-        set bounds [place ${name}_$c cap_cmim $x $top \
-            [list w $side l $side nx 1 ny $rows wmax 75 lmax 75]]
+        set bounds [place ${name}_$c cap_cmim $right $yb [list w $side l $side nx 1 ny $rows]]
         lassign $bounds x1 y1 x2 y2
-        shift ${name}_$c [expr {$x - $x1}] [expr {$top - $y2}]
-        set right [expr {$x + $x2 - $x1}]
-        set bottom [expr {min($bottom, $top - ($y2 - $y1))}]
-        set x [expr {$right - 2 * $mim_enclosure + $mim_space}]
-    }
-    # The generator's TopMetal1 keeps 0.8 um inside its Metal5 at the sides and runs its full height
-    rect metal5 $left $bottom $right $top
-    rect metal6 [expr {$left + 0.8}] $bottom [expr {$right - 0.8}] $top
-    return [list $left $bottom $right $top]
-}
-
-# Via4 from the bottom plate's sheet, whose top edge is at y, to the net's spine.
-proc bottom_tap {net left right y} {
-    global spine_x
-    set sx $spine_x($net)
-    if {$sx < $left + 1.0 || $sx > $right - 1.0} {
-        error "the $net spine at $sx um lies outside its array ($left to $right um)"
-    }
-    rect via4 [expr {$sx - 0.2}] [expr {$y - 8.0}] [expr {$sx + 0.2}] [expr {$y - 2.0}]
-    reach $net [expr {$y - 8.0}]
-    reach $net [expr {$y - 2.0}]
-}
-
-# A TopMetal1 tab from the plate's edge at edge_y onto a Metal5 island of 1.6 um centred at
-# island_y, with a TopVia1 on the island beside a Via4 down to the net's spine. Returns the tab's x.
-proc plate_tap {net edge_y island_y} {
-    global spine_x
-    set sx $spine_x($net)
-    rect metal5 [expr {$sx - 0.5}] [expr {$island_y - 0.8}] [expr {$sx + 2.3}] [expr {$island_y + 0.8}]
-    via via4 $sx $island_y 0.4 0.4
-    via via5 [expr {$sx + 1.3}] $island_y 1.0 1.0
-    if {$edge_y > $island_y} {
-        rect metal6 [expr {$sx - 0.2}] [expr {$island_y - 0.8}] [expr {$sx + 2.8}] [expr {$edge_y + 1.0}]
-    } else {
-        rect metal6 [expr {$sx - 0.2}] [expr {$edge_y - 1.0}] [expr {$sx + 2.8}] [expr {$island_y + 0.8}]
-    }
-    reach $net $island_y
-    return $sx
-}
-
-# The plates' top edge lies below the open rows, or at the top of the rows when there is none
-set plate_top [expr {[llength $open_rows] ? $open_bottom - $plate_clear : $rows_top}]
-set top $plate_top
-set plates_right $left_edge
-set names [dict keys $capacitors]
-for {set i 0} {$i < [llength $names]} {incr i} {
-    set name [lindex $names $i]
-    lassign [lindex [dict get $capacitors $name] 0] top_net bottom_net
-    lassign [cap_array $name $left_edge $top] x1 y1 x2 y2
-    bottom_tap $bottom_net $x1 $x2 $y2
-    set plates_right [expr {max($plates_right, $x2)}]
-    if {$i % 2 == 0} {
-        # The band below, shared with the next array if there is one
-        set band [expr {$y1 - $tap_band}]
-        set tab_x [plate_tap $top_net $y1 [expr {$band + $tap_space + 0.8}]]
-        set top $band
-    } else {
-        # The band above, shared with the array before
-        if {abs([plate_tap $top_net $y2 [expr {$y2 + $tap_band - $tap_space - 0.8}]] - $tab_x) < 5.0} {
-            error "the top-plate taps of [lindex $names [expr {$i - 1}]] and $name lie closer than 5 um"
+        # The generator may shift the array; bring its bottom to yb
+        if {abs($y1 - $yb) > 0.001} {
+            select cell ${name}_$c
+            move s [expr {$y1 - $yb}]um
+            select clear
+            set y2 [expr {$y2 - ($y1 - $yb)}]
         }
-        set top [expr {$y1 - $array_gap}]
+        cap_column_taps [expr {($x1 + $x2) / 2.0}] $yb $top $bottom
+        set right [expr {$x2 + 3.0}]
+        set height [expr {max($height, $y2 - $yb)}]
     }
-}
-if {$spine_right + 1.0 > $plates_right} {
-    puts "floorplan: the spines reach [format %.2f $spine_right] um, past the plates' right edge at [format %.2f $plates_right] um"
+    foreach {net low high} [list $bottom [expr {$yb - 6}] [expr {$yb - 5.2}] $top [expr {$yb - 8.6}] [expr {$yb - 7.8}]] {
+        rect metal3 [expr {$spine_x($net) - 0.2}] $low [expr {$right - 3.0}] $high
+        rect via3 [expr {$spine_x($net) - 0.2}] $low [expr {$spine_x($net) + 0.2}] $high
+        reach $net [expr {($low + $high) / 2.0}]
+    }
+    return [list $right [expr {$yb + $height}]]
 }
 
-# No quiet net comes near the plates
-foreach net $quiet {
-    if {[info exists spine_low($net)] && $spine_low($net) - $wire / 2 < $plate_top + $plate_clear} {
-        error "the $net spine comes down to $spine_low($net) um, within $plate_clear um of the plates' top edge at $plate_top um"
+set cap_left [expr {$spine_right + 10.0}]
+set cap_base [expr {[tcl::mathfunc::min {*}$track_spans] - 12.0}]
+lassign [cap_array xc2 $cap_left $cap_base] c2_right c2_top
+
+# The bars of the upper array must miss every track that runs into the spines
+set c1_base [expr {$c2_top + 12.0}]
+set clear 0
+while {!$clear} {
+    set clear 1
+    foreach ty $track_spans {
+        if {$ty > $c1_base - 9.2 && $ty < $c1_base - 4.6} {
+            set clear 0
+        }
+    }
+    if {!$clear} {
+        set c1_base [expr {$c1_base + 0.5}]
     }
 }
+lassign [cap_array xc1 $cap_left $c1_base] c1_right c1_top
 
 # SPINE METAL AND PORTS
-set top_edge [expr {max($rows_top, $plate_top) + 2.0}]
+set top_edge [expr {max($rows_top, $c1_top) + 2.0}]
 foreach net $spine_nets {
     set high $spine_high($net)
     if {$net in $ports} {
@@ -674,8 +531,6 @@ foreach net $ports {
 
 # OUTPUT
 select top cell
-lassign [box values] x1 y1 x2 y2
-puts [format "ota: %.2f um x %.2f um = %.0f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
 file mkdir build/layout
 gds write build/layout/ota_magic.gds
 quit -noprompt

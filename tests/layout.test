@@ -99,68 +99,6 @@ test picture_empty {an empty top cell gives no picture} -body {
     list $status [string match "*empty*" $output] [file exists $root/blank.png]
 } -result {1 1 0}
 
-# LAYOUT SCRIPT
-# layout/ota.tcl runs in Magic in a folder of its own, with its tables changed by a string map.
-set script [file join $here .. layout ota.tcl]
-set magicrc [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] \
-    ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-
-# Returns what Magic printed and the instance count of the written GDS's top cell, or -1 for no GDS.
-proc draw {name changes} {
-    set folder [file join $::root $name]
-    file mkdir $folder
-    set channel [open $::script r]
-    set text [read $channel]
-    close $channel
-    foreach {from to} $changes {
-        if {[string first $from $text] < 0} {
-            error "$name: the script holds no '$from'"
-        }
-        set text [string map [list $from $to] $text]
-    }
-    set channel [open $folder/ota.tcl w]
-    puts -nonewline $channel $text
-    close $channel
-    set here [pwd]
-    cd $folder
-    catch {exec magic -dnull -noconsole -rcfile $::magicrc ota.tcl </dev/null 2>@1} output
-    cd $here
-    set gds $folder/build/layout/ota_magic.gds
-    if {![file exists $gds]} {
-        return [list $output -1]
-    }
-    set count [exec $::python -c "import klayout.db as db\nlayout = db.Layout()\nlayout.read('$gds')\nprint(len(list(layout.top_cells()\[0\].each_inst())))"]
-    return [list $output $count]
-}
-
-set xinv_n {    xinv_n   nmos {en_n en vss vss}   {1 0.5 1}}
-
-test script_spare_device {a device in the table and in no row is drawn, in a row of its own} -body {
-    lassign [draw base {}] output base
-    lassign [draw spare [list $xinv_n "$xinv_n\n    xspare   nmos {g en vss vss}      {1 0.5 1}"]] output count
-    list [string match "*row of their own under the plates: xspare*" $output] [expr {$count - $base}]
-} -result {1 1}
-
-test script_quiet_gate_under_plates {a ref gate in a row under the plates stops the script} -body {
-    lassign [draw quiet_gate [list $xinv_n {    xinv_n   nmos {en_n ref vss vss}   {1 0.5 1}}]] output count
-    list [string match "*a row under the plates carries ref*" $output] $count
-} -result {1 -1}
-
-test script_quiet_source_in_open_row {fb on a source in the open row stops the script} -body {
-    lassign [draw quiet_source {{x1a      pmos {da fb sr sr}} {x1a      pmos {da fb fb sr}}}] output count
-    list [string match "*fb is a source, drain, bulk or resistor end in an open row*" $output] $count
-} -result {1 -1}
-
-test script_mim_too_large {a MIM unit above 5625 um2 stops the script} -body {
-    lassign [draw mim_large {{{164 164 3 2}} {{164 164 1 2}}}] output count
-    list [string match "*exceed 5625.0 um2 (MIM.g)*" $output] $count
-} -result {1 -1}
-
-test script_unknown_row_name {a row name that is in no table stops the script} -body {
-    lassign [draw unknown {{| xpc_sink} {| xpc_sink xnone}}] output count
-    list [string match "*xnone names no device of the tables*" $output] $count
-} -result {1 -1}
-
 # QUIESCENT-CURRENT BENCH
 # The amplifier is replaced by 412.5 kOhm from VIN to ground at 3.3 V (8 uA) and an output
 # that is four times fb, so the bench's sense loop leaves no error.

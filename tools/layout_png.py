@@ -13,12 +13,6 @@ HIDDEN = {
     (189, 4), (44, 0), (99, 31), (40, 0), (63, 0), (46, 21),
 }
 
-# The capacitor plates cover the rows under them, so they are drawn as outlines, and the
-# MIM contacts (Vmim) are left out
-OUTLINED = {(36, 0), (67, 0), (126, 0)}
-HIDDEN.add((129, 0))
-HOLLOW = 1
-
 
 def render(gds, png, properties):
     layout = db.Layout()
@@ -41,9 +35,6 @@ def render(gds, png, properties):
         key = (layer.source_layer, layer.source_datatype)
         if key in HIDDEN:
             layer.visible = False
-        elif key in OUTLINED:
-            layer.dither_pattern = HOLLOW
-            layer.width = 2
     view.zoom_box(bounds.enlarged(bounds.width() * 0.01, bounds.height() * 0.01))
     height = int(WIDTH_PX * bounds.height() / bounds.width())
     view.save_image(png, WIDTH_PX, height)

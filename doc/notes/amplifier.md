@@ -167,75 +167,97 @@ after the load falls, so the budget and the 200 mV overshoot cannot both be met.
 level shifters and the recycling mirrors take more than 8 uA. The budget stays missed at 3x,
 which the regulator's own iq row (at most 40 uA) allows.
 
-## Third cut of the amplifier
 
-The second cut lost its margin where both the gate and vout integrate, between the gate pole
-and the zero that C1 and C2 make against the main path (loop notes). The third cut lowers the
-main path's transconductance against C1 and C2, which moves that zero down into the band of
-crossovers, and keeps the Ft&Fc path at full strength. It adds no stage, loop or pin.
+## Attempt at a third cut: the main path's gain cut against C1 and C2
+
+The second cut loses its margin where both the gate and vout integrate, between the gate pole
+and the zero that C1 and C2 make against the main path (loop notes). The attempt lowered the
+main path's transconductance, which moves that zero down into the band of crossovers, and kept
+the Ft&Fc path at full strength. It added no stage, loop or pin. It met phase_margin on the
+schematic, but broke the trim at no load and left the overshoot without margin, so it is not
+kept: spice/ota.spice and spice/pass.spice are the second cut. The netlist stands in the
+history as the commit "Third-cut amplifier".
 
 | Change | Value | Reason |
 |---|---|---|
-| Input attenuator xrref, xratt | 59 kOhm in series with ref, 130 kOhm from the inner ref (refi) to fb | The amplifier sees 0.37 of the difference between the tap (150 kOhm) and the reference pin. The series arm keeps the pin's own swing to about 3% of the fb error. |
-| Supply feedforward xcx, xrx | 16 pF from VIN through 50 kOhm into the fold node fr | Cc ties the gate to vout, so the gate follows VIN ripple only if the amplifier drives Cc's current. With a third of the gain that current needed an error of 25 mV/V at 10 kHz. The branch supplies it without an error. The resistor keeps the capacitor from loading fr above 200 kHz, where it cost 20 degrees. |
-| Rp, Rp_l | 3 kOhm (was 2 kOhm) | C2's current lifts MyP's VSG further when the load falls, which holds the overshoot with the lower gain. |
+| Input attenuator xrref, xratt | 59 kOhm in series with ref, 130 kOhm from the inner ref (refi) to fb | The amplifier sees 0.37 of the difference between the tap (150 kOhm) and the reference pin. The series arm keeps the pin's swing to about 3% of the fb error. |
+| Supply feedforward xcx, xrx | 16 pF from VIN through 50 kOhm into the fold node fr | Cc ties the gate to vout, so the gate follows VIN ripple only if the amplifier drives Cc's current. With a third of the gain that current needs an error of about 25 mV/V at 10 kHz. The branch supplies it without an error. |
+| Rp, Rp_l | 3 kOhm (was 2 kOhm) | C2's current lifts MyP's VSG further when the load falls. |
 | MyP | 38.5 um (x5 keeps 40 um) | With 0.37 of the gain the systematic offset of the unequal drains of x5 and MyP doubles at vout. 38.5 um puts code 16 back at 1.200 V at tt. |
-| Cc (pass.spice) | 5 pF (was 4 pF) | Lifts the points with small board capacitors and 20 mA, which the lower gain left near 35 degrees. |
+| Cc (pass.spice) | 5 pF (was 4 pF) | Lifts the points with small board capacitors and 20 mA. |
 
-The cut adds no current: ota_dc reads the same 26.0 uA at tt on the schematic. It adds 10,600
-um2 of MIM for xcx and three resistors. The drawn amplifier is smaller all the same, because
-the devices now sit under the capacitors (layout notes).
+It adds no current (ota_dc reads 26.0 uA at tt on the schematic, as before) and 10,600 um2 of
+MIM. Drawn with the packed floorplan, the block was 203 um by 355 um (72,160 um2), with DRC clean
+and LVS matched (layout notes).
 
-Nominal figures on the schematic, worst of tt, slow_cold and fast_hot (`signoff sim` of each
-bench with `--schematic --samples 0`; the loop grid with its three samples):
+Figures on the schematic with nominal devices, worst of tt, slow_cold and fast_hot
+(`signoff sim ... --schematic --samples 0` on the commit "Third-cut amplifier"), except the loop
+grid, which ran with its three samples:
 
-| Figure | Second cut | Third cut |
+| Figure | Second cut (CI run D) | Attempted third cut |
 |---|---|---|
-| Phase margin, 216 values | 24.3 deg | 36.6 deg (slow_cold, 1 uF, 200 uA) |
-| Undershoot, 10 uA to 20 mA in 1 us | 122.1 mV | 142.2 mV (fast_hot) |
-| Overshoot, 20 mA to 10 uA in 1 us | 125.7 mV | 183.5 mV (fast_hot) |
-| PSRR at 10 kHz, 20 mA | 44.1 dB | about 46.5 dB (fast_hot, xcx at 103 um) |
-| Trimmed error at tt | 0.143% (code 16) | 0.14% (code 16, MyP 38 um) |
+| Phase margin, 216 values | 24.3 deg (extracted) | 36.6 deg (slow_cold, 1 uF, 200 uA) |
+| Undershoot, 10 uA to 20 mA in 1 us | 141.9 mV | 142.6 mV (fast_hot) |
+| Overshoot, 20 mA to 10 uA in 1 us | 138.3 mV | 185.4 mV (fast_hot); 192.6 mV extracted |
+| PSRR at 10 kHz, 20 mA | 44.3 dB | 47.2 dB (fast_hot) |
+| Trimmed error at tt, 1 mA | 0.143% | 0.009% (code 16) |
+| Trimmed error at tt, no load (row noload_trim_error) | 0.018% | 1.08% (code 13), peak 1.569 V |
+| Model's overshoot (row model_overshoot) | 145.1 mV | 229.1 mV (fast_hot), 23% over the transistors |
 
-The overshoot grew with the lower gain, and the real-number model reads it 23% high, so row
-model_overshoot misses at fast_hot (model notes).
+Why it fell short:
 
-### Attempts at the phase margin in the third cut
+- No load. During the search the MSB trial raises vout by 3.2%. With a third of the gain the
+  amplifier answers the trial's error with a third of the current, the gate overshoots while
+  the pass device runs near weak inversion, and vout peaked at 1.569 V. The search then ended
+  on code 13. Without the supply feedforward the peak was 1.324 V and the error 1.15%, and
+  without the attenuator (feedforward kept) 1.471 V and 0.68%. The 16 pF on fr holds the fold
+  node for about 0.8 us after a large swing, so both parts add to the peak.
+- Overshoot. The lower gain pulls the gate back more slowly after the load falls: 185.4 mV at
+  fast_hot on the schematic and 192.6 mV extracted with nominal devices, too close to 200 mV
+  for the five mismatch samples. The real-number model reads it 23% high.
+- Start-up at slow_cold, 1 mA: ngspice stopped with "timestep too small" at node ip_rst when the
+  vout detector of reset_gen flipped. A wire-load estimate of 10 fF on that node let the run
+  finish (code 16, 0.27%). The second cut did not meet this stop in CI run D.
 
-Each line was run over the 24 points of the grid at slow_cold, tt and fast_hot on the
-schematic with nominal devices unless it says otherwise.
+### Steps within the attempt
+
+Each line was run over the 24 points of the grid at slow_cold, tt and fast_hot on the schematic
+with nominal devices unless it says otherwise.
 
 1. Attenuator of about 0.4 as a single resistor between ref and fb, Cc 4 pF: worst point 34.2
-   deg (tt, 3 nF, 20 mA), but PSRR fell to 35.1 dB at fast_hot. Cause: the Cc ripple current
-   above. Not kept alone.
+   deg (tt, 3 nF, 20 mA), but PSRR fell to 35.1 dB at fast_hot (the Cc ripple current above).
 2. With 10 pF from VIN straight into fr: PSRR 52 to 62 dB, but the margin fell to 16.3 deg,
-   because the capacitor put a pole on the fold node near 5 MHz. The 50 kOhm series resistor
-   (third cut) removed it: 35.3 deg, PSRR 48 dB.
+   because the capacitor put a pole on the fold node near 5 MHz. A 50 kOhm series resistor
+   removed it: 35.3 deg, PSRR 48 dB.
 3. Cc 5 pF and the single resistor at 0.41: 38.5 deg nominal and 37.1 deg with samples over the
-   216 values, PSRR 45.6 dB with samples, overshoot 176 mV. Not kept, because the resistor
-   loaded the reference pin: in a start-up at tt with MyP at 38 um, vref moved by 4 mV after done
-   and the search ended on code 24 with 2.4% error. The series arm of the third cut replaced it.
+   216 values, PSRR 45.6 dB with samples, overshoot 176 mV. The resistor loaded the reference
+   pin: in a start-up at tt with MyP at 38 um, vref moved by 4 mV after done and the search
+   ended on code 24 with 2.4% error. The series arm replaced it.
 4. Attenuation of 0.27: 39.3 deg, but the overshoot reached 217 mV at fast_hot. Rp at 8 kOhm
-   brought it to 172 mV and the margin to 35.0 deg; Rp at 3 kOhm is the third cut.
+   brought it to 172 mV and the margin to 35.0 deg, Rp at 3 kOhm to 183.5 mV and 37.7 deg.
 5. Source degeneration of the input quad and its level shifters (22 and 33 kOhm) in place of the
    attenuator: 27.7 and 29.3 deg, because the level shifters follow the inputs and the quad's
-   gain falls less than the resistor suggests. Not kept.
+   gain falls less than the resistor suggests.
+6. Against the no-load peak, the feedforward's resistor at 200 kOhm: peak 1.386 V and code 13,
+   with PSRR down to 41.0 dB; 200 kOhm with 20 pF: 1.484 V.
 
-### Gate drive in the third cut
+A cut of the main path's gain cannot be made without a pull-up that answers large errors on
+its own, which is the gate drive below.
 
-Bench drive with nominal devices on the schematic, worst of the three corners. The attenuator
-cuts the first cut's figures too, since the drive rows step vref.
+### Gate drive in the attempted third cut
+
+Bench drive with nominal devices on the schematic of the attempt, worst of the three corners.
+The attenuator cuts the drive too, since the drive rows step vref.
 
 | Attempt | drive_sink | drive_source | Phase margin, worst nominal |
 |---|---|---|---|
-| Third cut | 5.5 uA | 5.0 uA | 37.7 deg |
+| Attempted third cut | 5.5 uA | 5.0 uA | 36.6 deg (with samples) |
 | rboost 100 kOhm (was 50) | 10.3 uA | 8.8 uA | 31.9 deg (tt, 3 nF, 20 mA) |
 | rdeg_a and rdeg_b cut to 1 kOhm | 4.0 uA | 3.7 uA | not run |
 | rboost 200 kOhm | 18.9 uA | 15.5 uA | 19.7 deg (tt, 3 nF, 20 mA) |
 
 The boost that lifts the drive is the main path's gain, so each step toward 200 uA costs the
-margin that the third cut was built for. The 200 uA must come from a boost that is large only
-for large errors: a limited current from the quad's difference that adds to the output branches
-once the error passes some tens of millivolts. That is a new loop and goes to a review first. It
-is not built, and rows drive_sink and drive_source stay pending. The load-step rows are met
-without it, because C1, C2 and Cc carry the fast part of the step.
+margin. The 200 uA must come from a boost that is large only for large errors: a limited current
+from the quad's difference that adds to the output branches once the error passes some tens of
+millivolts. That is a new loop and goes to a review first. It is not built, and rows drive_sink
+and drive_source stay pending. It is also what the attempt above lacked at no load.

@@ -3,124 +3,7 @@
 The loop is broken at the wire from the amplifier's output to the pass gate (bench loop, Tian's
 double injection), with 100 pF on chip and the board capacitor behind 0.2 Ohm, 1 nH and 20 mOhm.
 
-## Where the second cut lost its margin
-
-In the second cut the margin was lowest where the board capacitor's output pole is dominant. We
-read the three worst points of its table (below, schematic) against the amplifier's own
-small-signal figures, taken at slow_cold with the amplifier alone (out held at the gate's level,
-AC drive on fb, on vout and on out in turn):
-
-- main-path transconductance Gm = 192 uS from fb to out, and output resistance Ro = 2.86 MOhm;
-- the Ft&Fc path puts 35.5 pF times dv(vout)/dt into out (C1 and C2 are 80 pF, and Rn and Rp
-  pass about 45% of their current to the cascodes);
-- the gate carries the pass device's own 0.84 pF (10 uA) to 1.30 pF (200 uA), Cc of 4 pF and
-  about 0.4 pF of drains and wiring, 5.2 to 5.7 pF in all;
-- beta is 0.5 at DC and the lead lifts it to 0.7 near 300 kHz, about 9 degrees of lead at 50 kHz.
-
-| Point (slow_cold) | Gate pole 1/(2 pi Ro CG) | Output pole | Crossover | PI zero Gm beta/(2 pi alpha C) | Margin, hand | Margin, loop bench |
-|---|---|---|---|---|---|---|
-| 30 nF, 10 uA | 10.7 kHz | 14 Hz | 66 kHz | 430 kHz | 27 deg | 25.1 deg |
-| 300 nF, 200 uA | 9.8 kHz | 5.5 Hz | 62 kHz | 430 kHz | 26 deg | 26.2 deg |
-| 600 nF, 200 uA | 9.8 kHz | 2.7 Hz | 42 kHz | 430 kHz | 27 deg | 27.6 deg |
-
-The output pole sits at a few hertz, because the load is a current source and only the divider
-and the pass device's gds load vout. Between the gate pole and the PI zero that C1 and C2 make
-against the main path, both the gate and vout integrate, so the margin at the crossover is
-
-    PM = 90 - atan(fc / fg) + atan(fc / fz) + lead(fc)
-
-which gives the hand column. The gap between fg and fz is Gm beta Ro CG / (alpha C), a factor of
-about 60, and every point of the grid whose crossover falls inside it loses most of its margin.
-
-## Levers weighed
-
-Each lever was first estimated with the formula above at 30 nF and 10 uA, then tried on the
-schematic over the 24 points of the grid at slow_cold (nominal devices).
-
-| Lever | Hand estimate at 30 nF, 10 uA | Loop bench, worst of 24 points at slow_cold |
-|---|---|---|
-| Less gate capacitance: pass device 440 um, Cc 2 pF | fg 20 kHz, fc 90 kHz, 31 deg | 24.6 deg at 3 nF and 20 mA, where Cc is needed |
-| Cc 2 pF alone | fg 17 kHz, fc 84 kHz, 31 deg | 24.6 deg at 3 nF and 20 mA |
-| Larger alpha (Rn 15 kOhm, Rp 8 kOhm) | fz 255 kHz, 33 deg | 21.6 deg at 1 nF and 200 uA |
-| Gate stage: NMOS common source with a 1:88 sense copy of the pass as its load | no integrator at the gate | -134 deg at 20 mA with no board capacitor (Cc 4 pF kept) |
-| Main path's Gm cut to 0.37 of its value against C1 and C2 | fz 159 kHz, fc 40 kHz, 37 deg | 37.7 deg at 1 uF and 200 uA (third cut) |
-
-The gate stage removes the gate integrator, and the large-capacitor end reaches 70 to 100
-degrees, but C1 and C2 then close a loop through out, the stage and the pass device whose
-crossover alpha C gm_pass / (Co CL) lies far above the sense diode's pole gm_pass / (N CG) whenever
-CL is below about alpha C N CG / Co, some 45 nF here. It would add a stage and was not kept, so no
-review was needed for it.
-
-Cutting the main path's Gm moves fz down in proportion and the crossover down by its square
-root, so the ratio fc/fz improves by 1/sqrt(0.37). The costs are loop gain at 10 kHz, which
-PSRR rests on, and DC gain. We make the cut with a resistive attenuator at the amplifier's input
-(amplifier notes), so that the Ft&Fc path keeps its full strength.
-
-## Third cut
-
-The table gives the lowest margin in degrees of three mismatch samples and the lowest crossover
-of the three, for every point of the grid at every corner. It comes from
-`signoff sim signoff/ambro.toml loop --corner slow_cold,tt,fast_hot --schematic` with the
-specification's three samples, on the schematic of the third-cut amplifier. The worst point is
-36.6 degrees at slow_cold with 1 uF and 200 uA, so every one of the 216 values meets 35.
-
-
-### tt, 3.3 V, 27 C
-
-| cext | 10 uA | 200 uA | 20 mA |
-|---|---|---|---|
-| none | 56.6, 1.17 MHz | 50.2, 4.79 MHz | 79.3, 9.42 MHz |
-| 300 pF | 54.9, 549 kHz | 42.2, 2.65 MHz | 59.1, 7.93 MHz |
-| 1 nF | 50.9, 291 kHz | 47.0, 1.51 MHz | 45.2, 5.68 MHz |
-| 3 nF | 48.2, 152 kHz | 54.5, 744 kHz | 39.2, 3.57 MHz |
-| 30 nF | 44.3, 34 kHz | 48.8, 156 kHz | 54.6, 924 kHz |
-| 300 nF | 54.9, 8 kHz | 43.1, 34 kHz | 53.0, 183 kHz |
-| 600 nF | 65.3, 5 kHz | 41.3, 22 kHz | 53.1, 116 kHz |
-| 1 uF | 73.0, 3 kHz | 42.1, 16 kHz | 53.4, 82 kHz |
-
-### slow_cold, 2.5 V, -40 C
-
-| cext | 10 uA | 200 uA | 20 mA |
-|---|---|---|---|
-| none | 54.8, 1.23 MHz | 54.0, 4.27 MHz | 83.4, 7.11 MHz |
-| 300 pF | 53.5, 595 kHz | 41.9, 2.49 MHz | 65.7, 6.40 MHz |
-| 1 nF | 50.4, 313 kHz | 43.8, 1.47 MHz | 49.9, 4.89 MHz |
-| 3 nF | 45.1, 164 kHz | 51.3, 755 kHz | 40.6, 3.19 MHz |
-| 30 nF | 40.6, 38 kHz | 45.8, 160 kHz | 51.4, 883 kHz |
-| 300 nF | 40.4, 10 kHz | 40.4, 36 kHz | 50.5, 178 kHz |
-| 600 nF | 47.6, 7 kHz | 37.5, 24 kHz | 49.5, 115 kHz |
-| 1 uF | 55.1, 5 kHz | 36.6, 18 kHz | 49.9, 83 kHz |
-
-### fast_hot, 3.6 V, 125 C
-
-| cext | 10 uA | 200 uA | 20 mA |
-|---|---|---|---|
-| none | 60.8, 1.01 MHz | 48.7, 5.03 MHz | 74.2, 12.01 MHz |
-| 300 pF | 59.2, 463 kHz | 45.9, 2.63 MHz | 53.2, 9.21 MHz |
-| 1 nF | 58.7, 244 kHz | 53.4, 1.42 MHz | 42.6, 6.21 MHz |
-| 3 nF | 62.8, 120 kHz | 59.5, 669 kHz | 40.5, 3.77 MHz |
-| 30 nF | 72.1, 21 kHz | 57.4, 134 kHz | 59.9, 880 kHz |
-| 300 nF | 87.1, 2 kHz | 53.5, 27 kHz | 58.8, 168 kHz |
-| 600 nF | 88.6, 1 kHz | 56.6, 17 kHz | 59.0, 102 kHz |
-| 1 uF | 89.2, 1 kHz | 61.5, 12 kHz | 57.6, 70 kHz |
-
-## Ringing at the worst points
-
-A loop whose gain is K / (s (1 + s/p)) has 35 degrees of margin where its crossover lies at
-tan(55 deg) = 1.43 times p. Its closed-loop poles then have a damping factor of 0.317, and a step
-of load current into the output capacitor gives a dip followed by a rebound past the final
-value. Integrating that response, the rebound is 0.350 times the dip at 35 degrees (0.289 at 40,
-0.233 at 45). Bench ring applies a 10% load step with a 10 ns edge at one point of the grid and
-prints ring_ratio, the rebound over the dip, both against the level at the end of its window.
-The own rows ring_200u_1u, ring_200u_600n (slow_cold) and ring_20m_3n (tt) hold it to 0.35 at the
-three worst points of the table above. Run `signoff sim signoff/ambro.toml ring --schematic`
-read 0.305, 0.282 and 0.002. The last point shows almost no rebound: at 20 mA and 3 nF the
-on-chip capacitor takes the fast part of the step and the board branch rings against 1 nH, so
-the load response there does not follow the two-pole picture. A tenth of the load keeps the loop
-linear; a half step gave 0.292 and 0.254 at the first two points, and a run with reltol 1e-6
-gave the same figures as the configuration's 1e-4.
-
-## Second cut
+## Second cut (the design)
 
 The tables below are from `signoff sim signoff/ambro.toml loop --corner tt,slow_cold,fast_hot`
 with the specification's three samples on the schematic of the second-cut amplifier (Cc 4 pF,
@@ -165,3 +48,124 @@ The worst point was 24.3 degrees at slow_cold with 30 nF and 10 uA.
 | 300 nF | 78.5, 8 kHz | 33.5, 58 kHz | 34.5, 252 kHz |
 | 600 nF | 84.1, 4 kHz | 38.0, 39 kHz | 33.8, 172 kHz |
 | 1 uF | 86.5, 3 kHz | 42.8, 29 kHz | 35.0, 130 kHz |
+## Where the second cut lost its margin
+
+In the second cut the margin was lowest where the board capacitor's output pole is dominant. We
+read the three worst points of its table (below, schematic) against the amplifier's own
+small-signal figures, taken at slow_cold with the amplifier alone (out held at the gate's level,
+AC drive on fb, on vout and on out in turn):
+
+- main-path transconductance Gm = 192 uS from fb to out, and output resistance Ro = 2.86 MOhm;
+- the Ft&Fc path puts 35.5 pF times dv(vout)/dt into out (C1 and C2 are 80 pF, and Rn and Rp
+  pass about 45% of their current to the cascodes);
+- the gate carries the pass device's own 0.84 pF (10 uA) to 1.30 pF (200 uA), Cc of 4 pF and
+  about 0.4 pF of drains and wiring, 5.2 to 5.7 pF in all;
+- beta is 0.5 at DC and the lead lifts it to 0.7 near 300 kHz, about 9 degrees of lead at 50 kHz.
+
+| Point (slow_cold) | Gate pole 1/(2 pi Ro CG) | Output pole | Crossover | PI zero Gm beta/(2 pi alpha C) | Margin, hand | Margin, loop bench |
+|---|---|---|---|---|---|---|
+| 30 nF, 10 uA | 10.7 kHz | 14 Hz | 66 kHz | 430 kHz | 27 deg | 25.1 deg |
+| 300 nF, 200 uA | 9.8 kHz | 5.5 Hz | 62 kHz | 430 kHz | 26 deg | 26.2 deg |
+| 600 nF, 200 uA | 9.8 kHz | 2.7 Hz | 42 kHz | 430 kHz | 27 deg | 27.6 deg |
+
+The output pole sits at a few hertz, because the load is a current source and only the divider
+and the pass device's gds load vout. Between the gate pole and the PI zero that C1 and C2 make
+against the main path, both the gate and vout integrate, so the margin at the crossover is
+
+    PM = 90 - atan(fc / fg) + atan(fc / fz) + lead(fc)
+
+which gives the hand column. The gap between fg and fz is Gm beta Ro CG / (alpha C), a factor of
+about 60, and every point of the grid whose crossover falls inside it loses most of its margin.
+
+## Levers weighed
+
+Each lever was first estimated with the formula above at 30 nF and 10 uA, then tried on the
+schematic over the 24 points of the grid at slow_cold (nominal devices).
+
+| Lever | Hand estimate at 30 nF, 10 uA | Loop bench, worst of 24 points at slow_cold |
+|---|---|---|
+| Less gate capacitance: pass device 440 um, Cc 2 pF | fg 20 kHz, fc 90 kHz, 31 deg | 24.6 deg at 3 nF and 20 mA, where Cc is needed |
+| Cc 2 pF alone | fg 17 kHz, fc 84 kHz, 31 deg | 24.6 deg at 3 nF and 20 mA |
+| Larger alpha (Rn 15 kOhm, Rp 8 kOhm) | fz 255 kHz, 33 deg | 21.6 deg at 1 nF and 200 uA |
+| Gate stage: NMOS common source with a 1:88 sense copy of the pass as its load | no integrator at the gate | -134 deg at 20 mA with no board capacitor (Cc 4 pF kept) |
+| Main path's Gm cut to 0.37 of its value against C1 and C2 | fz 159 kHz, fc 40 kHz, 37 deg | 37.7 deg at 1 uF and 200 uA (attempted third cut) |
+
+The gate stage removes the gate integrator, and the large-capacitor end reaches 70 to 100
+degrees, but C1 and C2 then close a loop through out, the stage and the pass device whose
+crossover alpha C gm_pass / (Co CL) lies far above the sense diode's pole gm_pass / (N CG) whenever
+CL is below about alpha C N CG / Co, some 45 nF here. It would add a stage and was not kept, so no
+review was needed for it.
+
+Cutting the main path's Gm moves fz down in proportion and the crossover down by its square
+root, so the ratio fc/fz improves by 1/sqrt(0.37). The costs are loop gain at 10 kHz, which
+PSRR rests on, DC gain, and the current that answers a large error. The attempt made the cut
+with a resistive attenuator at the amplifier's input, so that the Ft&Fc path kept its full
+strength. It met the margin on the schematic but broke the trim at no load and left the
+overshoot without margin, so the second cut stays (amplifier notes, Attempt at a third cut).
+
+## Attempted third cut (schematic, not kept)
+
+The table gives the lowest margin in degrees of three mismatch samples and the lowest crossover
+of the three, for every point of the grid at every corner. It comes from
+`signoff sim signoff/ambro.toml loop --corner slow_cold,tt,fast_hot --schematic` with the
+specification's three samples, on the commit "Third-cut amplifier". The worst point is 36.6
+degrees at slow_cold with 1 uF and 200 uA, so every one of the 216 values met 35 on the
+schematic. The extracted layout of that cut was drawn but its grid was not run.
+
+
+### tt, 3.3 V, 27 C
+
+| cext | 10 uA | 200 uA | 20 mA |
+|---|---|---|---|
+| none | 56.6, 1.17 MHz | 50.2, 4.79 MHz | 79.3, 9.42 MHz |
+| 300 pF | 54.9, 549 kHz | 42.2, 2.65 MHz | 59.1, 7.93 MHz |
+| 1 nF | 50.9, 291 kHz | 47.0, 1.51 MHz | 45.2, 5.68 MHz |
+| 3 nF | 48.2, 152 kHz | 54.5, 744 kHz | 39.2, 3.57 MHz |
+| 30 nF | 44.3, 34 kHz | 48.8, 156 kHz | 54.6, 924 kHz |
+| 300 nF | 54.9, 8 kHz | 43.1, 34 kHz | 53.0, 183 kHz |
+| 600 nF | 65.3, 5 kHz | 41.3, 22 kHz | 53.1, 116 kHz |
+| 1 uF | 73.0, 3 kHz | 42.1, 16 kHz | 53.4, 82 kHz |
+
+### slow_cold, 2.5 V, -40 C
+
+| cext | 10 uA | 200 uA | 20 mA |
+|---|---|---|---|
+| none | 54.8, 1.23 MHz | 54.0, 4.27 MHz | 83.4, 7.11 MHz |
+| 300 pF | 53.5, 595 kHz | 41.9, 2.49 MHz | 65.7, 6.40 MHz |
+| 1 nF | 50.4, 313 kHz | 43.8, 1.47 MHz | 49.9, 4.89 MHz |
+| 3 nF | 45.1, 164 kHz | 51.3, 755 kHz | 40.6, 3.19 MHz |
+| 30 nF | 40.6, 38 kHz | 45.8, 160 kHz | 51.4, 883 kHz |
+| 300 nF | 40.4, 10 kHz | 40.4, 36 kHz | 50.5, 178 kHz |
+| 600 nF | 47.6, 7 kHz | 37.5, 24 kHz | 49.5, 115 kHz |
+| 1 uF | 55.1, 5 kHz | 36.6, 18 kHz | 49.9, 83 kHz |
+
+### fast_hot, 3.6 V, 125 C
+
+| cext | 10 uA | 200 uA | 20 mA |
+|---|---|---|---|
+| none | 60.8, 1.01 MHz | 48.7, 5.03 MHz | 74.2, 12.01 MHz |
+| 300 pF | 59.2, 463 kHz | 45.9, 2.63 MHz | 53.2, 9.21 MHz |
+| 1 nF | 58.7, 244 kHz | 53.4, 1.42 MHz | 42.6, 6.21 MHz |
+| 3 nF | 62.8, 120 kHz | 59.5, 669 kHz | 40.5, 3.77 MHz |
+| 30 nF | 72.1, 21 kHz | 57.4, 134 kHz | 59.9, 880 kHz |
+| 300 nF | 87.1, 2 kHz | 53.5, 27 kHz | 58.8, 168 kHz |
+| 600 nF | 88.6, 1 kHz | 56.6, 17 kHz | 59.0, 102 kHz |
+| 1 uF | 89.2, 1 kHz | 61.5, 12 kHz | 57.6, 70 kHz |
+
+### Ringing at the worst points
+
+A loop whose gain is K / (s (1 + s/p)) has 35 degrees of margin where its crossover lies at
+tan(55 deg) = 1.43 times p. Its closed-loop poles then have a damping factor of 0.317, and a step
+of load current into the output capacitor gives a dip followed by a rebound past the final
+value. Integrating that response, the rebound is 0.350 times the dip at 35 degrees (0.289 at 40,
+0.233 at 45). A bench that applied a 10% load step with a 10 ns edge at one point of the grid and printed
+the rebound over the dip, both against the level at the end of its window, was run with the
+attempt at the three worst points of the table above (slow_cold 1 uF and 600 nF at 200 uA, tt
+3 nF at 20 mA, schematic). It read 0.305, 0.282 and 0.002 against the 0.35 of a 35-degree
+loop. The bench and its rows go in with the cut that meets the margin, so they are not in the
+configuration now. The last point shows almost no rebound: at 20 mA and 3 nF the
+on-chip capacitor takes the fast part of the step and the board branch rings against 1 nH, so
+the load response there does not follow the two-pole picture. A tenth of the load keeps the loop
+linear; a half step gave 0.292 and 0.254 at the first two points, and a run with reltol 1e-6
+gave the same figures as the configuration's 1e-4.
+
