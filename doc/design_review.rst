@@ -169,6 +169,8 @@ specification, the architecture and the locked rows. A second review of the plan
        each bench: 17 min 35 s and 127 CPU-minutes on 8 cores for a clean clone of commit 718ee89;
        26 min 2 s and 170 CPU-minutes for CI run D of commit 769cc61, which adds the model, logic
        and flow benches and two planted faults, an estimated 95 minutes on 2 cores (not run).
+       Run E of commit c4b0385, with the same circuits, took 42 min 37 s and 283 CPU-minutes on
+       a slower day of the same machine, about 142 minutes on 2 cores at that speed (not run).
    * - R9
      - The phase-margin script was tested only on responses that its test computes, so the sign
        of i(vinject) in a real ngspice run was never checked.
@@ -211,15 +213,18 @@ specification, the architecture and the locked rows. A second review of the plan
        degrees, because the same gain sets both. The drive must come from a limited boost that
        acts only on large errors, a new loop to be reviewed before it is built.
      - Rows ``drive_sink`` and ``drive_source`` (pending); rows ``undershoot`` and
-       ``overshoot`` with samples, met in CI run E.
+       ``overshoot`` with samples, met in CI run E of the second cut.
    * - R14
-     - The drawn amplifier took 154,330 um2, 8.6 times the reference design's whole regulator,
+     - The drawn amplifier takes 154,330 um2, 8.6 times the reference design's whole regulator,
        with C1 and C2 beside a sparse block of device rows.
      - minor
-     - The device rows and every spine but ref and fb are drawn under C1 and C2, whose units grow
-       to 67 um. The block is 203 um by 295 um, 59,983 um2.
-     - signoff/ota.toml (DRC, LVS, the track-pitch fault) and ``make rules`` in CI run E; the
-       area in the README and the layout notes.
+     - None kept. A packed floorplan with the device rows and all spines but ref and fb under C1
+       and C2 took 59,983 um2 and passed DRC, LVS, our rule script and the track-pitch fault,
+       but in CI the code sweep stopped on a too-small time step and every bench holding the
+       extracted block ran about a quarter longer (48 min 19 s and 338 CPU-minutes on 8 cores,
+       against 42 min 37 s and 281 for run E the same day), so the spread floorplan stays.
+     - Layout notes (Attempt at a packed floorplan) with the run of commit 43596f1; the area is
+       listed in signoff/pending.
 
 Proposed gate buffer
 --------------------

@@ -50,12 +50,19 @@ the model and a reset test in Icarus (logic notes), and goes through the kit's s
 
 Every locked row is met except phase_margin (24.3 degrees against 35). The plan's gate-drive rows,
 the amplifier's own 8 uA budget and the comparator's offset spread over 30 seeds are missed as
-well. Each stands in signoff/pending, which CI prints, with its best figure and its recorded
-attempts.
+well, and so is a drawn amplifier of half today's area. Each stands in signoff/pending, which CI
+prints, with its best figure and its recorded attempts.
+
+A third cut that cut the main path's gain against C1 and C2 met phase_margin on the schematic
+(36.6 degrees over the 216 values) but broke the trim at no load and left the overshoot without
+margin, and a packed floorplan of the amplifier (59,983 um2 against 154,330 um2, device cells
+3,026 um2 of it) made the extracted benches slower and stopped the code sweep. Neither is kept.
+The loop, amplifier and layout notes record both with their figures.
 
 ## Results
 
-Run D is `.ci/run` on a clean clone of commit 769cc61, with an empty HOME. Every bench that holds
+Run E is `.ci/run` on a clean clone of commit c4b0385, with an empty HOME. Its circuits, decks and
+model are those of run D (commit 769cc61), and every figure below is the same in both runs. Every bench that holds
 the error amplifier simulates its extracted layout; the other blocks are schematics with the kit's
 junction areas and estimated wire loads. Figures are the worst case over the row's corners and
 mismatch samples.
@@ -97,8 +104,8 @@ mismatch samples.
 | fix_ratio (own) | within 0.05% | -0.0044% | tt | met |
 | model_undershoot (own) | at most 200 mV | 144.5 mV | fast_hot, model | met |
 | model_overshoot (own) | at most 200 mV | 145.1 mV | fast_hot, model | met |
-| drive_sink (own) | at least 200 uA | 9.0 uA | slow_cold | pending |
-| drive_source (own) | at least 200 uA | 7.4 uA | slow_cold | pending |
+| drive_sink (own) | at least 200 uA | 8.96 uA | slow_cold | pending |
+| drive_source (own) | at least 200 uA | 7.39 uA | slow_cold | pending |
 | ota_iq (own, amplifier alone, signoff/ota.toml) | at most 8 uA | 25.2 uA | tt | pending |
 
 The amplifier's layout passes the kit's DRC deck and LVS in the same run (signoff/ota.toml), and
@@ -113,35 +120,32 @@ are in the loop notes.
 
 ## CI time
 
-Run D took 26 min 2 s of wall time and 170 CPU-minutes (10200 s user, 89 s system, from
-/usr/bin/time) on 8 cores. The table gives, for each bench, the sum of the wall times of its
-runs: for ngspice benches from each run.sp to its run.log, for the project's command benches
-(model, logic, flow) from each command's start to its log. With all 8 cores busy, these times
-are longer than on an idle core.
+Run E took 42 min 37 s of wall time and 283 CPU-minutes (16890 s user, 98 s system, from
+/usr/bin/time) on 8 cores. Run D of the same circuits took 26 min 2 s and 170 CPU-minutes on an
+earlier day, so the machine ran about 1.7 times slower for run E; the 30-minute aim is missed on
+it. The table gives, for each ngspice bench, the sum of the wall times of its runs, from each
+run.sp to its run.log. The command benches (model, logic, flow) are not in it. With all 8 cores
+busy, these times are longer than on an idle core.
 
-| Bench | Runs | Seconds |
-|---|---|---|
-| startup | 34 | 3882 |
-| iq | 8 | 1433 |
-| load_step | 15 | 847 |
-| line | 15 | 740 |
-| loop | 216 | 668 |
-| vin_ramp | 4 | 634 |
-| trim_hold | 3 | 415 |
-| model | 3 | 274 |
-| comparator | 2 | 257 |
-| code_sweep | 1 | 214 |
-| logic | 1 | 196 |
-| flow | 1 | 121 |
-| drive | 3 | 84 |
-| psrr | 16 | 41 |
-| bias | 3 | 10 |
-| divider | 3 | 1 |
+| Bench | Runs | Seconds, run E | Seconds, run D |
+|---|---|---|---|
+| startup | 34 | 7051 | 3882 |
+| iq | 8 | 2237 | 1433 |
+| load_step | 15 | 1388 | 847 |
+| line | 15 | 1339 | 740 |
+| vin_ramp | 4 | 995 | 634 |
+| loop | 216 | 885 | 668 |
+| trim_hold | 3 | 519 | 415 |
+| comparator | 2 | 386 | 257 |
+| code_sweep | 1 | 323 | 214 |
+| drive | 3 | 139 | 84 |
+| psrr | 16 | 54 | 41 |
+| bias | 3 | 11 | 10 |
+| divider | 3 | 2 | 1 |
 
-The planted faults of signoff/ambro.toml took 170 s of wall time in the same run. On a 2-core
-machine the same work needs about 170 / 2 = 85 minutes of CPU per core plus the serial tail of
-the build, the tests and the flow, an estimate of about 95 minutes, inside CI's 120 minutes; it
-has not been run on 2 cores.
+The planted faults of signoff/ambro.toml took 299 s of wall time in run E. On a 2-core machine
+as slow as run E's, the work needs about 283 / 2 = 142 minutes of CPU per core, over CI's 120
+minutes; at run D's speed it was about 95 minutes. Neither has been run on 2 cores.
 
 ## Use
 

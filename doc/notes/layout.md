@@ -151,3 +151,34 @@ Floorplan.
 - Antenna rules and the density of a finished tile are not run on the block.
 - The MIM arrays set the height of the block. A denser arrangement, with the capacitors over the
   rows, is left for a later cut.
+
+## Attempt at a packed floorplan
+
+The drawn block is 8.6 times the whole regulator of the reference design, and C1 and C2 take a
+third of it beside a sparse block of device rows. The kit's MIM lies between Metal5 and
+TopMetal1, so we redrew the floorplan with the device rows and every spine except ref and fb
+under the two capacitors, each as 3 by 2 units of 66.95 um, and the input quad in a 16 um band
+above them. The script stands in the history as the commit "Amplifier layout: the device rows
+and all spines but ref and fb under C1 and C2".
+
+| Figure | Spread floorplan (this layout) | Packed floorplan |
+|---|---|---|
+| Block | 382 um by 404 um, 154,330 um2 | 203 um by 295 um, 59,983 um2 |
+| MIM | 53,788 um2 | 53,788 um2 (90% of the block) |
+| Device cells with guard rings and dummies | not summed | 3,026 um2 in 92 cells |
+| Gate area (w times l) and resistor bodies of the schematic | 445 um2 and 150 um2 | the same |
+| DRC, LVS, our rule script, track-pitch fault | clean, match, clean, caught | clean, match, clean, caught |
+| Wiring capacitance from extraction | 2,731 fF | 2,602 fF |
+| CI wall time and CPU time, clean clone on 8 cores, same day | 42 min 37 s, 281 CPU-minutes (run E, commit c4b0385) | 48 min 19 s, 338 CPU-minutes (commit 43596f1) |
+
+The packed block met every check of signoff/ota.toml, and on its own the load step moved by
+little more than a millivolt. In the whole CI run, every bench that holds the extracted amplifier
+ran about a quarter longer than with the spread floorplan on the same machine the same day
+(start-up 9,057 s against 7,051 s summed over its runs, iq 2,852 s against 2,237 s, loop 1,109 s
+against 885 s), and the code sweep stopped at 105 us with "timestep too small" at the latch node
+sel0_n, so rows code_static and code_monotonic had no figure and the run failed. The extracted
+netlist holds 465 capacitors, 162 of them under 0.1 fF, and the plates couple vout to every spine
+below them (up to 40 fF on ip). We take both the slowdown and the stop to come from that
+coupling, but did not trace them further. The spread floorplan stays, and the area is listed in
+signoff/pending. A packed floorplan needs a Metal4 shield on vss between the spines and the
+plates, or the spines kept out from under the plates, and a CI run to show its time.
