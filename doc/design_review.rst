@@ -221,8 +221,8 @@ specification, the architecture and the locked rows. A second review of the plan
      - None kept. A packed floorplan with the device rows and all spines but ref and fb under C1
        and C2 took 59,983 um2 and passed DRC, LVS, our rule script and the track-pitch fault,
        but in CI the code sweep stopped on a too-small time step and every bench holding the
-       extracted block ran about a quarter longer (48 min 19 s and 338 CPU-minutes on 8 cores,
-       against 42 min 37 s and 281 for run E the same day), so the spread floorplan stays.
+       extracted block ran about a quarter longer (48 min 19 s and 340 CPU-minutes on 8 cores,
+       against 42 min 37 s and 283 for run E the same day), so the spread floorplan stays.
      - Layout notes (Attempt at a packed floorplan) with the run of commit 43596f1; the area is
        listed in signoff/pending.
 

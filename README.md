@@ -62,8 +62,8 @@ The loop, amplifier and layout notes record both with their figures.
 ## Results
 
 Run E is `.ci/run` on a clean clone of commit c4b0385, with an empty HOME. Its circuits, decks and
-model are those of run D (commit 769cc61), and every figure below is the same in both runs. Every bench that holds
-the error amplifier simulates its extracted layout; the other blocks are schematics with the kit's
+model are those of run D (commit 769cc61), and every figure below is from run E. Every bench that
+holds the error amplifier simulates its extracted layout; the other blocks are schematics with the kit's
 junction areas and estimated wire loads. Figures are the worst case over the row's corners and
 mismatch samples.
 

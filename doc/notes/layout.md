@@ -169,7 +169,7 @@ and all spines but ref and fb under C1 and C2".
 | Gate area (w times l) and resistor bodies of the schematic | 445 um2 and 150 um2 | the same |
 | DRC, LVS, our rule script, track-pitch fault | clean, match, clean, caught | clean, match, clean, caught |
 | Wiring capacitance from extraction | 2,731 fF | 2,602 fF |
-| CI wall time and CPU time, clean clone on 8 cores, same day | 42 min 37 s, 281 CPU-minutes (run E, commit c4b0385) | 48 min 19 s, 338 CPU-minutes (commit 43596f1) |
+| CI wall time and CPU time, clean clone on 8 cores, same day | 42 min 37 s, 283 CPU-minutes (run E, commit c4b0385) | 48 min 19 s, 340 CPU-minutes (commit 43596f1) |
 
 The packed block met every check of signoff/ota.toml, and on its own the load step moved by
 little more than a millivolt. In the whole CI run, every bench that holds the extracted amplifier
