@@ -25,7 +25,7 @@ xpc pc pc vin vin sg13_hv_pmos w=1u l=4u ng=1
 
 * LEVEL SHIFTER FOR REF
 * Folded flipped follower: sr sits one VSG above ref and sources whatever the quad draws.
-xs13r xr refi sr sr sg13_hv_pmos w=8u l=2u ng=1
+xs13r xr ref sr sr sg13_hv_pmos w=8u l=2u ng=1
 xsink_r xr ip vss vss sg13_hv_nmos w=8u l=4u ng=2 ; 3 uA, half returns through xcg_r
 xcg_r yr nc xr vss sg13_hv_nmos w=4u l=1u ng=1
 xload_r yr pb vin vin sg13_hv_pmos w=4u l=4u ng=1 ; 1.5 uA
@@ -38,18 +38,19 @@ xcg_f yf nc xf vss sg13_hv_nmos w=4u l=1u ng=1
 xload_f yf pb vin vin sg13_hv_pmos w=4u l=4u ng=1
 xf_f sf yf vin vin sg13_hv_pmos w=4u l=1u ng=1
 
-* INPUT ATTENUATOR
-* Halves the main path's gain against C1 and C2, which sets the phase margin where the board
-* capacitor dominates. The series arm keeps the reference pin from the fb swing.
-xrref ref refi vss rhigh w=0.5u l=18u b=0 ; 59 kOhm
-xratt refi fb vss rhigh w=0.5u l=40u b=0 ; 130 kOhm, about 0.37 of the difference with the tap's 150 kOhm
+* INPUT CUT
+* The quad's sources sit on a divider between the two follower outputs, so each
+* half sees 0.25 of fb - ref and the tap carries no current.
+xcut_a sr sref vss rppd w=0.5u l=11.7u b=0 ; 6.0 kOhm
+xcut_b sref sfb vss rppd w=0.5u l=23.4u b=0 ; 12.0 kOhm
+xcut_c sfb sf vss rppd w=0.5u l=11.7u b=0 ; 6.0 kOhm
 
 * INPUT QUAD
 * Each device sees its own input against the other input shifted up, so the current grows without a tail limit.
-x1a da fb sr sr sg13_hv_pmos w=8u l=2u ng=1 ; 1.5 uA, same density as the shifter
-x1b fl fb sr sr sg13_hv_pmos w=8u l=2u ng=1
-x2a db refi sf sf sg13_hv_pmos w=8u l=2u ng=1
-x2b fr refi sf sf sg13_hv_pmos w=8u l=2u ng=1
+x1a da fb sfb sfb sg13_hv_pmos w=10u l=2u ng=1 ; about 1.5 uA, wider than the shifter for the drop on the divider
+x1b fl fb sfb sfb sg13_hv_pmos w=10u l=2u ng=1
+x2a db ref sref sref sg13_hv_pmos w=10u l=2u ng=1
+x2b fr ref sref sref sg13_hv_pmos w=10u l=2u ng=1
 
 * RECYCLING MIRRORS
 * The difference of the a-halves flows through rboost_a and rboost_b and lifts one mirror gate while it drops the other.
@@ -90,7 +91,7 @@ xrx fr cx vss rppd w=0.5u l=98u b=0 ; 50 kOhm
 * error of the cut main path never reaches it. Until fb first comes within the
 * dead zone after ready, fbs is held at ref and both outputs are off.
 xrlp fb fbs vss rhigh w=0.5u l=300u b=0 ; 1 MOhm
-xclp fbs ref cap_cmim w=36.7u l=36.7u ; 2 pF, bottom plate on ref, so fbs follows a step of ref
+xclp fbs vss cap_cmim w=36.7u l=36.7u ; 2 pF
 xlp_hold fbs armb ref vss sg13_hv_nmos w=1u l=0.5u
 
 * TAIL AND PAIR
@@ -106,8 +107,8 @@ xbp1 bp1 bp1 vin vin sg13_hv_pmos w=2u l=2u ng=1
 * e0 takes I1 - k I2 and f0 gives I2 - k I1, k = 1.4, so each side starts at
 * nVt ln k, about 12 mV at 27 C.
 xbe_p e0 bp1 vin vin sg13_hv_pmos w=2u l=2u ng=1
-xbe_n e0 b2 vss vss sg13_hv_nmos w=2.8u l=2u ng=1
-xbf_p f0 bp1 vin vin sg13_hv_pmos w=2.8u l=2u ng=1
+xbe_n e0 b2 vss vss sg13_hv_nmos w=2.5u l=2u ng=1
+xbf_p f0 bp1 vin vin sg13_hv_pmos w=2.5u l=2u ng=1
 xbf_n f0 b2 vss vss sg13_hv_nmos w=2u l=2u ng=1
 
 * SINK SIDE, X8 X8 X1
