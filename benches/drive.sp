@@ -3,13 +3,9 @@
 .include ../spice/ambro_analog.spice
 
 * SUPPLY AND REFERENCE
-* vref steps up 50 mV at 50 us and back at 70 us, then up for 300 ns at 80 us
-* and down for 300 ns at 86 us, so the error returns to zero while the gate drive
-* is at its peak.
+* vref steps up 50 mV at 50 us and back at 70 us.
 vsupply vin 0 {vdd}
-vreference vref_source 0 pwl(0 {vref} 50u {vref} 50.005u {vref + 0.05} 70u {vref + 0.05} 70.005u {vref}
-+ 80u {vref} 80.005u {vref + 0.05} 80.3u {vref + 0.05} 80.305u {vref}
-+ 86u {vref} 86.005u {vref - 0.05} 86.3u {vref - 0.05} 86.305u {vref})
+vreference vref_source 0 pwl(0 {vref} 50u {vref} 50.005u {vref + 0.05} 70u {vref + 0.05} 70.005u {vref})
 rreference vref_source vref 10k
 
 * CODE 16, SEARCH IDLE
@@ -44,16 +40,16 @@ ckick kick vout 10n
 
 .control
 save v(vout) v(gate) i(vsense) v(xdut.load)
-tran 5n 92u 0 20n
+tran 5n 90u 0 20n
 
 let end_at = time[length(time) - 1]
-if end_at < 91.9u
+if end_at < 89.9u
   echo "drive: the transient stopped at $&end_at s"
   quit 1
 end
 
 * The search sink must stay off, or the load is not the bench's.
-meas tran sink_enable max v(xdut.load) from=5u to=92u
+meas tran sink_enable max v(xdut.load) from=5u to=90u
 if sink_enable > 0.3
   echo "drive: search sink enabled during the measurement"
   quit 1
@@ -72,19 +68,6 @@ let sink_ua = -1e6 * step_low
 let source_ua = 1e6 * step_high
 let kick_mv = 1000 * (vout_before - kick_depth)
 print sink_ua source_ua couple_sink_ua couple_source_ua kick_mv
-
-* TURN-OFF
-* From the return of vref to the moment the current has fallen to a tenth of its
-* peak in that pulse.
-meas tran pulse_low min i(vsense) from=80u to=80.305u
-meas tran pulse_high max i(vsense) from=86u to=86.305u
-let sink_tenth = 0.1 * pulse_low
-let source_tenth = 0.1 * pulse_high
-meas tran sink_off_at when i(vsense)=sink_tenth rise=1 td=80.305u
-meas tran source_off_at when i(vsense)=source_tenth fall=1 td=86.305u
-let off_sink_ns = 1e9 * (sink_off_at - 80.305u)
-let off_source_ns = 1e9 * (source_off_at - 86.305u)
-print off_sink_ns off_source_ns
 .endc
 
 .end

@@ -22,7 +22,7 @@ rsense sense ref 10k
 vvout vout 0 1.2
 cgate out 0 3p
 
-xdut vin 0 en ref fb out vout ip en ota
+xdut vin 0 en ref fb out vout ip ota
 
 .control
 op

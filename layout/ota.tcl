@@ -21,7 +21,7 @@ set mos {
     xnc      nmos {nc nc vss vss}     {1 10 1}
     xpc_sink nmos {pc ip vss vss}     {2 4 1}
     xpc      pmos {pc pc vin vin}     {1 4 1}
-    xs13r    pmos {xr refi sr sr}     {8 2 1}
+    xs13r    pmos {xr ref sr sr}      {8 2 1}
     xsink_r  nmos {xr ip vss vss}     {8 4 2}
     xcg_r    nmos {yr nc xr vss}      {4 1 1}
     xload_r  pmos {yr pb vin vin}     {4 4 1}
@@ -33,8 +33,8 @@ set mos {
     xf_f     pmos {sf yf vin vin}     {4 1 1}
     x1a      pmos {da fb sr sr}       {8 2 1}
     x1b      pmos {fl fb sr sr}       {8 2 1}
-    x2a      pmos {db refi sf sf}     {8 2 1}
-    x2b      pmos {fr refi sf sf}     {8 2 1}
+    x2a      pmos {db ref sf sf}      {8 2 1}
+    x2b      pmos {fr ref sf sf}      {8 2 1}
     x3a      nmos {da g sa vss}       {5 0.5 1}
     x4a      nmos {db g sb vss}       {5 0.5 1}
     xmyn     nmos {fr da nr vss}      {30 0.5 6}
@@ -43,44 +43,7 @@ set mos {
     xcn_r    nmos {out nc fr vss}     {60 0.5 6}
     xcp_l    pmos {dl pc pl pl}       {60 0.5 6}
     x5       pmos {pl dl psl vin}     {40 0.5 4}
-    xmyp     pmos {out dl ps vin}     {38.5 0.5 4}
-    xlp_hold nmos {fbs armb ref vss}  {1 0.5 1}
-    xbt      pmos {bt pb vin vin}     {1.33 4 1}
-    xb1      pmos {b1 fb bt bt}       {20 2 1}
-    xb2      pmos {b2 fbs bt bt}      {20 2 1}
-    xb1d     nmos {b1 b1 vss vss}     {2 2 1}
-    xb2d     nmos {b2 b2 vss vss}     {2 2 1}
-    xb1c     nmos {bp1 b1 vss vss}    {2 2 1}
-    xbp1     pmos {bp1 bp1 vin vin}   {2 2 1}
-    xbe_p    pmos {e0 bp1 vin vin}    {2 2 1}
-    xbe_n    nmos {e0 b2 vss vss}     {2.8 2 1}
-    xbf_p    pmos {f0 bp1 vin vin}    {2.8 2 1}
-    xbf_n    nmos {f0 b2 vss vss}     {2 2 1}
-    xe0      nmos {e0 e0 vss vss}     {1 1 1}
-    xe01     nmos {e1 e0 vss vss}     {8 1 1}
-    xe1      pmos {e1 e1 vin vin}     {2 0.5 1}
-    xe12     pmos {e2 e1 vin vin}     {16 0.5 2}
-    xe2      nmos {e2 e2 vss vss}     {2 0.5 1}
-    xe2o     nmos {out e2 vss vss}    {2 0.5 1}
-    xe2_hold nmos {e2 armb vss vss}   {1 0.5 1}
-    xf0      pmos {f0 f0 vin vin}     {2 1 1}
-    xf01     pmos {f1 f0 vin vin}     {16 1 2}
-    xf1      nmos {f1 f1 vss vss}     {1 0.5 1}
-    xf12     nmos {f2 f1 vss vss}     {8 0.5 1}
-    xf2      pmos {f2 f2 vin vin}     {4 0.5 1}
-    xf2o     pmos {out f2 rq vin}     {20 0.5 2}
-    xf2_hold pmos {f2 armed vin vin}  {1 0.5 1}
-    xrq      pmos {rq out vin vin}    {40 0.6 4}
-    xsk_n    nmos {sk e0 vss vss}     {1 1 1}
-    xsk_p    pmos {sk pb vin vin}     {1 16 1}
-    xsk_off  nmos {sk en_n vss vss}   {1 0.5 1}
-    xar_rst  pmos {armb ready vin vin} {1 0.5 1}
-    xar_s1   nmos {armb sk ar_m vss}  {1 0.5 1}
-    xar_s2   nmos {ar_m ready vss vss} {1 0.5 1}
-    xar_ip   pmos {armed armb vin vin} {1 0.5 1}
-    xar_in   nmos {armed armb vss vss} {0.5 0.5 1}
-    xar_kp   pmos {armb armed vin vin} {0.5 4 1}
-    xar_kn   nmos {armb armed vss vss} {0.5 4 1}
+    xmyp     pmos {out dl ps vin}     {40 0.5 4}
 }
 set resistors {
     xrboost_a rppd  {da g vss}    {0.5 98 2}
@@ -89,20 +52,14 @@ set resistors {
     xrdeg_b   rppd  {sb vss vss}  {0.5 39 1}
     xrn       rppd  {nr vss vss}  {0.5 9 1}
     xrn_l     rppd  {nl vss vss}  {0.5 9 1}
-    xrp       rppd  {vin ps vss}  {0.5 5.7 1}
-    xrp_l     rppd  {vin psl vss} {0.5 5.7 1}
-    xrx       rppd  {fr cx vss}   {0.5 98 2}
-    xrref     rhigh {ref refi vss} {0.5 18 1}
-    xratt     rhigh {refi fb vss} {0.5 40 1}
-    xrlp      rhigh {fb fbs vss}  {0.5 300 6}
+    xrp       rppd  {vin ps vss}  {0.5 3.8 1}
+    xrp_l     rppd  {vin psl vss} {0.5 3.8 1}
 }
 set capacitors {
     xc1    {nr vout}    {164 164 5 6}
     xc2    {ps vout}    {164 164 5 6}
-    xcx    {cx vin}     {103 103 3 3}
-    xclp   {fbs ref}    {36.7 36.7 1 1}
 }
-set ports {vin vss en ref fb out vout ip ready}
+set ports {vin vss en ref fb out vout ip}
 
 # FLOORPLAN
 # Rows from the bottom. A name is one unit of that device; dn:X and dp:X are dummies of
@@ -118,13 +75,7 @@ set rows {
      | dn:xmyn xmyn x4b x4b xmyn dn:xmyn}
     {dn:xcn_l xcn_l xcn_r xcn_r xcn_l dn:xcn_l}
     {dp:xf_r xf_r xf_f xf_f xf_r dp:xf_r | dp:x5 x5 xmyp xmyp x5 dp:x5 | xcp_l}
-    {xrboost_a xrboost_b | xrdeg_a xrdeg_b | xrn xrn_l | xrp xrp_l | xrx}
-    {dp:xb1 xb1 xb2 xb2 xb1 dp:xb1 | dp:xbp1 xbe_p xbp1 xbf_p dp:xbp1 | xbt}
-    {dn:xb2d xbe_n xb1c xb2d xb1d xbf_n dn:xb2d | xe0 xsk_n xe01 | xe2 xe2o xe2_hold | xf1 xf12}
-    {xe1 xe12 | xf0 xf01 | xf2 xf2o xf2_hold | xrq}
-    {xsk_off xar_s1 xar_s2 xar_in xar_kn | xsk_p xar_rst xar_ip xar_kp}
-    {xrlp | xrref xratt}
-    {xlp_hold}
+    {xrboost_a xrboost_b | xrdeg_a xrdeg_b | xrn xrn_l | xrp xrp_l}
 }
 
 # PITCHES (um)
@@ -161,24 +112,7 @@ proc label_at {instance name} {
     return [list [lindex $found 0] [lindex $found 1]]
 }
 
-# Magic names a generated cell by a hash of its parameter values, and it draws a second set with
-# the same hash into the first set's cell: nmos 5/0.5 with two fingers lands in 1/0.5. A spare
-# parameter, which the generators ignore, moves such a set to a cell of its own.
-array set cell_parameters {}
 proc place {instance device x y parameters} {
-    global cell_parameters
-    set variant 0
-    while {1} {
-        set full [dict merge [sg13g2::${device}_defaults] $parameters]
-        catch {set full [sg13g2::${device}_check $full]}
-        set cell ${device}_[magic::get_gencell_hash $full]
-        if {![info exists cell_parameters($cell)] || $cell_parameters($cell) eq $parameters} {
-            break
-        }
-        incr variant
-        dict set parameters variant $variant
-    }
-    set cell_parameters($cell) $parameters
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::$device $instance {*}$parameters
     select cell $instance
@@ -436,11 +370,10 @@ foreach band $bands {
 foreach {name entry} $capacitors {
     lappend nets {*}[lindex $entry 0]
 }
-# A supply spine or two free pitches keep the inputs apart from every signal spine: ref and
-# refi, the quad's side of the attenuator, between the supplies, and fb beside vin.
+# A supply spine or two free pitches keep ref and fb apart from every signal spine.
 # Beside the en and fb spines, ref took 67 fF of coupling, and the regulator's start-up with the
 # extracted block stopped on a too-small time step at vref.
-set input_group {refi vss ref vin fb}
+set input_group {ref vss fb vin}
 set spine_nets {}
 foreach net $ports {
     if {$net ni $input_group} {
@@ -506,36 +439,30 @@ set rows_top $row_top
 # CAPACITORS
 # Columns of MIM units from the generator, which joins the plates within a column. Under each
 # column a TopMetal1 tab and a Metal5 tab drop the plates to Metal4 and onto two Metal3 bars.
-# An array beside another on the same base drops its bars by drop, under the other's bars.
-proc cap_column_taps {cx yb drop} {
+proc cap_column_taps {cx yb top bottom} {
     rect metal5 [expr {$cx + 3}] [expr {$yb - 4}] [expr {$cx + 6}] [expr {$yb + 0.3}]
     rect via4 [expr {$cx + 4}] [expr {$yb - 3.8}] [expr {$cx + 5}] [expr {$yb - 2.8}]
-    rect metal4 [expr {$cx + 4}] [expr {$yb - 6 - $drop}] [expr {$cx + 5}] [expr {$yb - 2.8}]
-    rect via3 [expr {$cx + 4.1}] [expr {$yb - 6 - $drop}] [expr {$cx + 4.9}] [expr {$yb - 5.2 - $drop}]
+    rect metal4 [expr {$cx + 4}] [expr {$yb - 6}] [expr {$cx + 5}] [expr {$yb - 2.8}]
+    rect via3 [expr {$cx + 4.1}] [expr {$yb - 6}] [expr {$cx + 4.9}] [expr {$yb - 5.2}]
 
     rect metal6 [expr {$cx - 6}] [expr {$yb - 4.5}] [expr {$cx - 3}] [expr {$yb + 4}]
     rect metal5 [expr {$cx - 5.5}] [expr {$yb - 7.5}] [expr {$cx - 3.5}] [expr {$yb - 2.5}]
     rect via5 [expr {$cx - 5}] [expr {$yb - 4}] [expr {$cx - 4}] [expr {$yb - 3}]
     rect via4 [expr {$cx - 5}] [expr {$yb - 7}] [expr {$cx - 4}] [expr {$yb - 6}]
-    rect metal4 [expr {$cx - 5}] [expr {$yb - 8.6 - $drop}] [expr {$cx - 4}] [expr {$yb - 6}]
-    rect via3 [expr {$cx - 4.9}] [expr {$yb - 8.6 - $drop}] [expr {$cx - 4.1}] [expr {$yb - 7.8 - $drop}]
+    rect metal4 [expr {$cx - 5}] [expr {$yb - 8.6}] [expr {$cx - 4}] [expr {$yb - 6}]
+    rect via3 [expr {$cx - 4.9}] [expr {$yb - 8.6}] [expr {$cx - 4.1}] [expr {$yb - 7.8}]
 }
 
-# Units up to 75 um square, which the generator allows only when told; one MIM may not exceed
-# 5625 um2 (MIM.g).
-proc cap_array {name x yb {drop 0}} {
+proc cap_array {name x yb} {
     global capacitors spine_x
     lassign [dict get $capacitors $name] nets size
     lassign $nets top bottom
     lassign $size w l columns rows
     set side [expr {floor(sqrt(double($w) * $l / ($columns * $rows)) * 100) / 100.0}]
-    if {$side * $side > 5625.0} {
-        error "$name: units of $side um square exceed 5625 um2 (MIM.g); give it more columns or rows"
-    }
     set right $x
     set height 0
     for {set c 0} {$c < $columns} {incr c} {
-        set bounds [place ${name}_$c cap_cmim $right $yb [list w $side l $side nx 1 ny $rows wmax 75 lmax 75]]
+        set bounds [place ${name}_$c cap_cmim $right $yb [list w $side l $side nx 1 ny $rows]]
         lassign $bounds x1 y1 x2 y2
         # The generator may shift the array; bring its bottom to yb
         if {abs($y1 - $yb) > 0.001} {
@@ -544,12 +471,11 @@ proc cap_array {name x yb {drop 0}} {
             select clear
             set y2 [expr {$y2 - ($y1 - $yb)}]
         }
-        cap_column_taps [expr {($x1 + $x2) / 2.0}] $yb $drop
+        cap_column_taps [expr {($x1 + $x2) / 2.0}] $yb $top $bottom
         set right [expr {$x2 + 3.0}]
         set height [expr {max($height, $y2 - $yb)}]
     }
-    foreach {net low high} [list $bottom [expr {$yb - 6 - $drop}] [expr {$yb - 5.2 - $drop}] \
-            $top [expr {$yb - 8.6 - $drop}] [expr {$yb - 7.8 - $drop}]] {
+    foreach {net low high} [list $bottom [expr {$yb - 6}] [expr {$yb - 5.2}] $top [expr {$yb - 8.6}] [expr {$yb - 7.8}]] {
         rect metal3 [expr {$spine_x($net) - 0.2}] $low [expr {$right - 3.0}] $high
         rect via3 [expr {$spine_x($net) - 0.2}] $low [expr {$spine_x($net) + 0.2}] $high
         reach $net [expr {($low + $high) / 2.0}]
@@ -557,38 +483,28 @@ proc cap_array {name x yb {drop 0}} {
     return [list $right [expr {$yb + $height}]]
 }
 
-# Lowest base from base up whose bars, down to drop below the usual pair, miss every track that
-# runs into the spines.
-proc clear_base {base drop} {
-    global track_spans
-    set clear 0
-    while {!$clear} {
-        set clear 1
-        foreach ty $track_spans {
-            if {$ty > $base - 9.2 - $drop && $ty < $base - 4.6} {
-                set clear 0
-            }
-        }
-        if {!$clear} {
-            set base [expr {$base + 0.5}]
-        }
-    }
-    return $base
-}
-
-# C2 at the bottom, below every track, then C1, then Cx with Clp beside it
 set cap_left [expr {$spine_right + 10.0}]
 set cap_base [expr {[tcl::mathfunc::min {*}$track_spans] - 12.0}]
 lassign [cap_array xc2 $cap_left $cap_base] c2_right c2_top
-set c1_base [clear_base [expr {$c2_top + 12.0}] 0]
+
+# The bars of the upper array must miss every track that runs into the spines
+set c1_base [expr {$c2_top + 12.0}]
+set clear 0
+while {!$clear} {
+    set clear 1
+    foreach ty $track_spans {
+        if {$ty > $c1_base - 9.2 && $ty < $c1_base - 4.6} {
+            set clear 0
+        }
+    }
+    if {!$clear} {
+        set c1_base [expr {$c1_base + 0.5}]
+    }
+}
 lassign [cap_array xc1 $cap_left $c1_base] c1_right c1_top
-set cx_base [clear_base [expr {$c1_top + 12.0}] 5.2]
-lassign [cap_array xcx $cap_left $cx_base] cx_right cx_top
-lassign [cap_array xclp $cx_right $cx_base 5.2] clp_right clp_top
-set caps_top [expr {max($cx_top, $clp_top)}]
 
 # SPINE METAL AND PORTS
-set top_edge [expr {max($rows_top, $caps_top) + 2.0}]
+set top_edge [expr {max($rows_top, $c1_top) + 2.0}]
 foreach net $spine_nets {
     set high $spine_high($net)
     if {$net in $ports} {

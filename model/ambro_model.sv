@@ -31,7 +31,6 @@ module ambro_model #(
   localparam real UVLO_FALL = 2.0;
   localparam real VOUT_GOOD = 1.0;
   localparam real SINK_CURRENT = 100e-6;
-  localparam real COPY_RATIO = 22.0;  // pass device against the copy in the boost's source side, 880 um / 40 um
   localparam real PI = 3.14159265358979;
 
   // PARAMETERS
@@ -62,13 +61,7 @@ module ambro_model #(
 
   // divider: feedback factor of each code, fixed tap, lead across the upper run
   real beta_code[32];
-  real ref_share;  // share of vref at fb through the amplifier's input network
   real fix_ratio, fix_tau, beta_fast, lead_tau, divider_r;
-
-  // slew enhancement: dead zone (V), slope (A/V), limit (A), on and off time constants (s)
-  real boost_sink_dead, boost_sink_slope, boost_sink_limit, boost_sink_on, boost_sink_off;
-  real boost_source_dead, boost_source_slope, boost_source_limit, boost_source_on, boost_source_off;
-  real boost_tau;  // s, fbs behind fb
 
   // STATE
   real gate;  // V
@@ -77,11 +70,9 @@ module ambro_model #(
   real main_current;  // A into the gate node from the main path
   real lead_state;  // fb less its fast share
   real board_volts;  // V on the board capacitor
-  real fbs_offset;  // fbs - vref
-  real sink_current, source_current;  // A out of and into the gate from the boost
   real fb, nr, ps, fix;
 
-  logic ready, vout_good, rst_n, busy, load, cmp, cmp_clk, strobe, done, armed;
+  logic ready, vout_good, rst_n, busy, load, cmp, cmp_clk, strobe, done;
   logic [4:0] code, controller_code;
   real en_rise_time;
 
@@ -113,13 +104,6 @@ module ambro_model #(
       if ($abs(table_x[t][k] - table_x[t][0] - k * spacing) > 1e-3 * spacing)
         $fatal(1, "ambro_model: table %0d is not evenly spaced at point %0d", t, k);
   endtask
-
-  // Boost current beyond the dead zone, bending over to the limit as the
-  // pair's tail current runs out.
-  function automatic real boost(input real error, input real dead, input real slope, input real limit);
-    if (error <= dead || limit <= 0.0) return 0.0;
-    return limit * $tanh(slope * (error - dead) / limit);
-  endfunction
 
   task automatic take_logarithm(input int t);
     for (int k = 0; k < points[t]; k++)
@@ -186,26 +170,11 @@ module ambro_model #(
     myp_vsg_rest = 0.7 + 2.0 * 0.036 * $ln($exp($sqrt(9e-6 / 3e-6)) - 1.0);
 
     for (int c = 0; c < 32; c++) beta_code[c] = 0.5 / (1.0 + 0.004 * (c - 16));
-    ref_share = 0.0;
     fix_ratio = 0.4990;
     fix_tau = 300e-9;
     beta_fast = 0.5;
     lead_tau = 0.0;
     divider_r = 600e3;
-
-    // The plan's sizing has no slew enhancement, so both limits are zero and
-    // the controller's bench runs without it.
-    boost_sink_dead = 12e-3;
-    boost_sink_slope = 1e-3;
-    boost_sink_limit = 0.0;
-    boost_sink_on = 100e-9;
-    boost_sink_off = 20e-9;
-    boost_source_dead = 12e-3;
-    boost_source_slope = 1e-3;
-    boost_source_limit = 0.0;
-    boost_source_on = 100e-9;
-    boost_source_off = 20e-9;
-    boost_tau = 2e-6;
   endtask
 
   // PARAMETER FILE
@@ -257,28 +226,16 @@ module ambro_model #(
         if (count != 32) $fatal(1, "ambro_model: beta_code needs 32 values");
         for (int c = 0; c < 32; c++) beta_code[c] = values[c];
       end
-      else if (name == "ref_share") ref_share = values[0];
       else if (name == "fix_ratio") fix_ratio = values[0];
       else if (name == "fix_tau") fix_tau = values[0];
       else if (name == "beta_fast") beta_fast = values[0];
       else if (name == "lead_tau") lead_tau = values[0];
       else if (name == "divider_r") divider_r = values[0];
-      else if (name == "boost_sink_dead") boost_sink_dead = values[0];
-      else if (name == "boost_sink_slope") boost_sink_slope = values[0];
-      else if (name == "boost_sink_limit") boost_sink_limit = values[0];
-      else if (name == "boost_sink_on") boost_sink_on = values[0];
-      else if (name == "boost_sink_off") boost_sink_off = values[0];
-      else if (name == "boost_source_dead") boost_source_dead = values[0];
-      else if (name == "boost_source_slope") boost_source_slope = values[0];
-      else if (name == "boost_source_limit") boost_source_limit = values[0];
-      else if (name == "boost_source_on") boost_source_on = values[0];
-      else if (name == "boost_source_off") boost_source_off = values[0];
-      else if (name == "boost_tau") boost_tau = values[0];
       else $fatal(1, "ambro_model: unknown parameter %s", name);
     end
     if (!$feof(fd)) $fatal(1, "ambro_model: unreadable line after %0d parameters in %s", seen, path);
     $fclose(fd);
-    if (seen != 42) $fatal(1, "ambro_model: %s holds %0d of the 42 parameters", path, seen);
+    if (seen != 30) $fatal(1, "ambro_model: %s holds %0d of the 30 parameters", path, seen);
   endtask
 
   // Icarus cannot hand a string-typed parameter on to an instance, so the
@@ -304,10 +261,6 @@ module ambro_model #(
     c2_volts = 0.0;
     main_current = 0.0;
     lead_state = 0.0;
-    fbs_offset = 0.0;
-    sink_current = 0.0;
-    source_current = 0.0;
-    armed = 1'b0;
     en_rise_time = 0.0;
   end
 
@@ -368,7 +321,7 @@ module ambro_model #(
   real error, target, drive_low, drive_high, blend;
   real vsg, pass_current, load_current, c1_current, c2_current, myn_extra, myp_extra;
   real gate_current, vout_current, c_gate, c_miller, c_out, det, dvout, dgate, beta;
-  real board_share, pair_error, sink_target, source_target;
+  real board_share;
 
   always #(STEP_NS) begin
     for (int step = 0; step < SUBSTEPS; step++) begin
@@ -376,8 +329,8 @@ module ambro_model #(
 
       // divider with its lead
       fb = beta_fast * vout + lead_state;
-      if (lead_tau > 0.0) lead_state = lead_state + DT / lead_tau * (beta * vout + ref_share * vref - fb);
-      else lead_state = (beta - beta_fast) * vout + ref_share * vref;
+      if (lead_tau > 0.0) lead_state = lead_state + DT / lead_tau * (beta * vout - fb);
+      else lead_state = (beta - beta_fast) * vout;
 
       fix = fix + DT / fix_tau * (fix_ratio * vout - fix);
 
@@ -409,27 +362,10 @@ module ambro_model #(
       c_gate = interpolate(CAP_GATE, vsg) + ota_cout;
       c_miller = interpolate(CAP_MILLER, vsg);
 
-      // slew enhancement
-      // The latch arms once fb has come within the sink side's dead zone after
-      // ready. Until then fbs sits on vref and both sides are off. The source
-      // side cannot pass more than its copy of the pass device carries.
-      if (!ready) armed = 1'b0;
-      else if (vref - fb < boost_sink_dead) armed = 1'b1;
-      if (!armed) fbs_offset = 0.0;
-      pair_error = fb - vref - fbs_offset;
-      sink_target = armed ? boost(-pair_error, boost_sink_dead, boost_sink_slope, boost_sink_limit) : 0.0;
-      source_target = armed ? boost(pair_error, boost_source_dead, boost_source_slope, boost_source_limit) : 0.0;
-      if (source_target > pass_current / COPY_RATIO) source_target = pass_current / COPY_RATIO;
-      sink_current = sink_current + DT / (sink_target > sink_current ? boost_sink_on : boost_sink_off)
-                   * (sink_target - sink_current);
-      source_current = source_current + DT / (source_target > source_current ? boost_source_on : boost_source_off)
-                     * (source_target - source_current);
-      if (armed) fbs_offset = fbs_offset + DT / boost_tau * (fb - vref - fbs_offset);
-
       // output node
       load_current = iload + vout / divider_r + (load ? SINK_CURRENT : 0.0);
       vout_current = pass_current - load_current - c1_current - c2_current;
-      gate_current = main_current + myp_extra - myn_extra + source_current - sink_current;
+      gate_current = main_current + myp_extra - myn_extra;
       c_out = C_CHIP + C_BOARD;
       det = (c_out + c_miller) * (c_gate + c_miller) - c_miller * c_miller;
       dvout = DT * ((c_gate + c_miller) * vout_current + c_miller * gate_current) / det;

@@ -15,7 +15,7 @@
 
 * BIAS AND REGULATION LOOP
 xbias vin vss en ready ip_ota ip_cmp ip_sink ip_rst ip_shu1 ip_shu2 bias
-xota vin vss en vref fb out vout ip_ota ready ota
+xota vin vss en vref fb out vout ip_ota ota
 xpass vin vout gate ready pass
 
 * FEEDBACK

@@ -7,7 +7,7 @@ xhold gate ready vin vin sg13_hv_pmos w=2u l=0.5u ng=1 ; holds the gate at VIN u
 
 * MILLER CAPACITOR
 * Cc sits on the gate side of the out-gate wire, so the loop bench's break opens its path too.
-xcc gate vout cap_cmim w=57.7u l=57.7u ; 5 pF, splits the gate pole from the output at small board capacitors
+xcc gate vout cap_cmim w=51.6u l=51.6u ; 4 pF, splits the gate pole from the output at small board capacitors
 
 * WIRE LOADS
 * No vss pin here, so the estimates return to VIN, which is AC ground.

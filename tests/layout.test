@@ -99,60 +99,11 @@ test picture_empty {an empty top cell gives no picture} -body {
     list $status [string match "*empty*" $output] [file exists $root/blank.png]
 } -result {1 1 0}
 
-# LAYOUT SCRIPT
-# layout/ota.tcl runs in Magic in a folder of its own, with its text changed by a string map.
-set script [file join $here .. layout ota.tcl]
-set magicrc [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] \
-    ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-
-# Returns what Magic printed and a dictionary of the written GDS's cells with their width and
-# height in um, or -1 for no GDS.
-proc draw {name changes} {
-    set folder [file join $::root $name]
-    file mkdir $folder
-    set channel [open $::script r]
-    set text [read $channel]
-    close $channel
-    foreach {from to} $changes {
-        if {[string first $from $text] < 0} {
-            error "$name: the script holds no '$from'"
-        }
-        set text [string map [list $from $to] $text]
-    }
-    set channel [open $folder/ota.tcl w]
-    puts -nonewline $channel $text
-    close $channel
-    set here [pwd]
-    cd $folder
-    catch {exec magic -dnull -noconsole -rcfile $::magicrc ota.tcl </dev/null 2>@1} output
-    cd $here
-    set gds $folder/build/layout/ota_magic.gds
-    if {![file exists $gds]} {
-        return [list $output -1]
-    }
-    set cells [exec $::python -c "import klayout.db as db\nlayout = db.Layout()\nlayout.read('$gds')\nfor cell in layout.each_cell():\n    box = cell.dbbox()\n    print('%s {%.2f %.2f}' % (cell.name, box.width(), box.height()))"]
-    return [list $output $cells]
-}
-
-# nmos 5/0.5 with two fingers and 1/0.5 with one (xinv_n) have the same generator hash.
-set xinv_n {    xinv_n   nmos {en_n en vss vss}   {1 0.5 1}}
-
-test script_hash_twins {two parameter sets with one generator hash get a cell each, and Magic reports no problem} -body {
-    lassign [draw twins [list $xinv_n "$xinv_n\n    xtwin    nmos {g en vss vss}      {10 0.5 2}" \
-        "    {xlp_hold}\n\}" "    {xlp_hold}\n    {xtwin}\n\}"]] output cells
-    list [string match "*problems occurred*" $output] [dict get $cells sg13_hv_nmos_27W3QE]
-} -result {0 {2.74 3.02}}
-
-test script_mim_too_large {a MIM unit above 5625 um2 stops the script} -body {
-    lassign [draw mim_large {{{103 103 3 3}} {{103 103 1 1}}}] output cells
-    list [string match "*exceed 5625 um2 (MIM.g)*" $output] $cells
-} -result {1 -1}
-
 # QUIESCENT-CURRENT BENCH
 # The amplifier is replaced by 412.5 kOhm from VIN to ground at 3.3 V (8 uA) and an output
 # that is four times fb, so the bench's sense loop leaves no error.
 set stand_in {
-.subckt ota vin vss en ref fb out vout ip ready
+.subckt ota vin vss en ref fb out vout ip
 rload vin vss 412.5k
 eout out vss fb vss 4
 rip ip vss 1meg

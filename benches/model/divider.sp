@@ -1,8 +1,7 @@
-* Divider, lead capacitor and trim mux, with the amplifier's input network on fb: feedback factor of each code
+* Divider, lead capacitor and trim mux: feedback factor of each code
 
 vsupply vin 0 {vdd}
 vvout vout 0 1.2 ac 1
-vreference ref 0 {vref}
 vsel0 sel0 0 0
 vsel0_n sel0_n 0 {vdd}
 vsel1 sel1 0 0
@@ -21,12 +20,9 @@ set num_threads=1
 
 op
 set supply = $&v(vin)
-set reference = $&v(ref)
 destroy
 
 * TAPS
-* Each code twice, the second time with the reference at 0 V, which gives
-* fb's share of the reference through the input network.
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let rest = $code
   let level0 = (rest - 2 * floor(rest / 2)) * $supply
@@ -54,15 +50,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter vsel4 dc = $&level4
   alter vsel4_n dc = $&other4
   op
-  set fb_at_ref = $&v(fb)
-  set fix_at_ref = $&v(fix)
-  set current_at_ref = $&i(vvout)
+  echo "divider_tap $code $&v(fb) $&v(fix) $&i(vvout)"
   destroy
-  alter vreference dc = 0
-  op
-  echo "divider_tap $code $fb_at_ref $fix_at_ref $current_at_ref $reference $&v(fb)"
-  destroy
-  alter vreference dc = $reference
 end
 
 * LEAD AND FIXED-TAP FILTER AT CODE 16

@@ -7,7 +7,7 @@ vvout vout 0 1.2
 vhold out 0 {gate_low} ac 0
 vgate_high gate_high 0 {gate_high}
 xbias vin 0 vin ready ip_ota ip_cmp ip_sink ip_rst ip_shu1 ip_shu2 bias
-xdut vin 0 vin ref fb out vout ip_ota ready ota
+xdut vin 0 vin ref fb out vout ip_ota ota
 
 .control
 set num_threads=1

@@ -95,13 +95,6 @@ if {[catch {
     dict set parameters myn_vgs_rest [expr {$da - $nr}]
     dict set parameters myp_vsg_rest [expr {$ps - $dl}]
 
-    # BOOST
-    # The sink side needs some drain voltage, so out is held no lower than
-    # 0.5 V where the pass device cannot carry 20 mA.
-    set boost_gate [expr {max($gate_low, 0.5)}]
-    simulate boost [after_title [template boost.sp] ".param gate_low=$boost_gate"]
-    set parameters [dict merge $parameters [boost_parameters [read_rows [file join $dir boost_current.txt] 6]]]
-
     # FT&FC ELEMENTS
     # The amplifier's own instances of C1, C2, Rn, Rp, MyN and MyP, each set alone.
     set lines [subcircuit_lines $netlist ota]
@@ -177,11 +170,9 @@ wrdata myp_current.txt i(vmyp_drain)
     if {[llength $wanted] != 3} {
         error "the divider, its lead capacitor and the mux are not all in the analog core"
     }
-    # The amplifier's resistors and capacitors on fb load the tap, so they go in with it.
-    set network [passive_network [subcircuit_lines $netlist ota] fb {ref vss vin vout}]
-    set log [simulate divider [after_title [template divider.sp] "vground vss 0 0\n[join [concat $wanted $network] \n]"]]
+    set log [simulate divider [after_title [template divider.sp] "vground vss 0 0\n[join $wanted \n]"]]
     set parameters [dict merge $parameters \
-        [divider_parameters [echoed $log divider_tap 6] [lindex [echoed $log divider_lead 5] 0] 1.2]]
+        [divider_parameters [echoed $log divider_tap 4] [lindex [echoed $log divider_lead 5] 0] 1.2]]
     write_parameters [file join $dir model.parameters] $parameters
 
     # MODEL

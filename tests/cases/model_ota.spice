@@ -1,12 +1,6 @@
 * Error amplifier lines in the hand-written style, for the model bench's netlist reader
 
-.subckt ota vin vss en ref fb out vout ip ready
-xrref ref refi vss rhigh w=0.5u l=18u b=0 ; 59 kOhm
-xratt refi fb vss rhigh w=0.5u l=40u b=0
-xrlp fb fbs vss rhigh w=0.5u l=300u b=0
-xclp fbs ref cap_cmim w=36.7u l=36.7u
-xlp_hold fbs armb ref vss sg13_hv_nmos w=1u l=0.5u
-xrsense ref rs vss rppd w=0.5u l=9u b=0
+.subckt ota vin vss en ref fb out vout ip
 xmyn fr da nr vss sg13_hv_nmos w=30u l=0.5u ng=6 ; 9 uA
 x4b fl db nl vss sg13_hv_nmos w=30u l=0.5u ng=6
 xrn nr vss vss rppd w=0.5u l=9u b=0

@@ -1,11 +1,6 @@
 * Error amplifier lines in the style of an extracted layout, for the model bench's netlist reader
 
-.subckt ota vin vss en ref fb out vout ip ready
-X201 refi ref vss rhigh l=18u w=0.5u
-X202 fb refi vss rhigh l=40u w=0.5u
-X203 fbs fb vss rhigh l=300u w=0.5u
-X204 ref fbs cap_cmim l=36.7u w=36.7u
-X205 vout rs vss rhigh l=18u w=0.5u
+.subckt ota vin vss en ref fb out vout ip
 X5 nr vout cap_cmim l=29.94u w=29.94u
 X9 ps vout cap_cmim l=29.94u w=29.94u
 X11 vout nr cap_cmim l=29.94u w=29.94u

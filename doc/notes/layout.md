@@ -11,10 +11,9 @@ tools/layout_png.py.
 
 ## Floorplan
 
-The block is 401 um by 524 um (0.210 mm2), and 31% of it is MIM. The transistors and resistors sit
-in thirteen rows on the left, 160 um wide, the Metal4 spines of the 50 nets in a column about 54 um
-wide beside them, and the four capacitor arrays on the right: C2 at the bottom, C1 above it, and Cx
-and Clp side by side on top.
+The block is 382 um by 404 um (0.154 mm2), and 35% of it is MIM. The transistors and resistors sit
+in seven rows on the left, 160 um wide, the Metal4 spines of the nets in a column about 35 um wide
+beside them, and the two capacitor arrays on the right, C2 below C1.
 
 | Row (from the bottom) | Contents |
 |---|---|
@@ -24,47 +23,30 @@ and Clp side by side on top.
 | 4 | xcg_r/xcg_f, x3a/x4a, xmyn/x4b |
 | 5 | cascodes xcn_l/xcn_r |
 | 6 | xf_r/xf_f, x5/xmyp, xcp_l |
-| 7 | rboost, rdeg, rn, rp and rx (rppd) |
-| 8 | slew-enhancement pair xb1/xb2, the PMOS mirror from bp1 (xbp1, xbe_p, xbf_p), then the tail xbt |
-| 9 | NMOS mirrors of the pair (xb1d, xb1c, xb2d, xbe_n, xbf_n), then xe0/xsk_n/xe01, xe2/xe2o/xe2_hold and xf1/xf12 |
-| 10 | PMOS of the two output sides: xe1/xe12, xf0/xf01, xf2/xf2o/xf2_hold and xrq |
-| 11 | arming latch: xsk_off and the latch NMOS, then xsk_p and the latch PMOS |
-| 12 | rlp, rref and ratt (rhigh) |
-| 13 | xlp_hold alone |
+| 7 | rboost, rdeg, rn and rp |
 
 Every row has a band of Metal3 tracks below it for the sources, drains, bulks and resistor ends, and
-one above it for the gates, one track a net, in the order of the net names. Each terminal drops to
-its track on a Metal2 stub, and every track ends on the net's Metal4 spine. Under each capacitor
-column a TopMetal1 tab and a Metal5 tab bring the plates down to two Metal3 bars, which also end on
-the spines. Cx and Clp share one base; the bars of Clp run 5.2 um below those of Cx and pass under
-the taps of Cx. The ports are labelled on Metal4 at the top edge, and every inner net carries its
-schematic name on its spine, so the extracted netlist, the probes of the benches (xdut.xota.fbs,
-xdut.xota.armed, xdut.xota.e2 and the like) and the operating-point guesses of benches/nodeset.inc
-use the same names.
+one above it for the gates, one track a net. Each terminal drops to its track on a Metal2 stub, and
+every track ends on the net's Metal4 spine. Under each capacitor column a TopMetal1 tab and a Metal5
+tab bring the plates down to two Metal3 bars, which also end on the spines. The ports are labelled
+on Metal4 at the top edge, and every inner net carries its schematic name on its spine, so the
+extracted netlist and the operating-point guesses of benches/nodeset.inc use the same names.
 
-The input spines are placed as refi, vss, ref, vin and fb, with two free pitches on each side of
-the group, so that ref and refi, the quad's side of the attenuator, lie between supply spines and
-fb has vin on one side. In the first build of the second-cut layout, ref ran between the en and fb
-spines and took 27 fF from en and 40 fF from fb, and the regulator's iq bench with the extracted
-amplifier stopped at 2.6 us with "Timestep too small" on vref. A copy of that run deck without
-those two capacitors ran to the end. On this layout ref takes 0.3 fF from fb and 0.1 fF from en;
-its largest couplings are to fbs (36 fF, beside the 2 pF of Clp between the two) and refi (13 fF,
-beside the 59 kOhm of rref).
-
-xlp_hold has a row of its own. In the first build of this layout it sat in row 12, where its gate
-track armb ran beside the fb track from the resistors, and the extraction gave 14.5 fF between armb
-and fb, on a node of about 180 fF that armb steps by the full supply when the latch sets. In its own
-row the two take 2.1 fF.
+The input spines are placed as ref, vss, fb and vin, with two free pitches on each side of the
+group. In the first build of this layout, ref ran between the en and fb spines and took 27 fF
+from en and 40 fF from fb, and the regulator's iq bench with the extracted amplifier stopped at
+2.6 us with "Timestep too small" on vref. A copy of that run deck without those two capacitors ran
+to the end. With the new order, ref takes 14 fF from fb and less than 1 fF from en, and
+the run ends normally (Quiescent current with the extracted amplifier).
 
 C1 and C2 have their top plate (TopMetal1) on nr and ps and their Metal5 bottom plate on vout, as in
 the schematic. The bottom plate's parasitic therefore loads vout, where the board capacitor sits,
-and not the sources of xmyn and xmyp. Cx has its top plate on cx and its bottom plate on vin. Clp
-has its top plate on fbs and its bottom plate on ref, as the schematic gives it.
+and no longer the sources of xmyn and xmyp.
 
 ## Device sizes
 
 The sizes are the table at the top of the script, copied from spice/ota.spice at the commit the
-layout was drawn on. Every one of the 93 devices was compared with the schematic for nets, w, l and
+layout was drawn on. Every one of the 50 devices was compared with the schematic for nets, w, l and
 fingers.
 
 | Device | Schematic | Drawn as |
@@ -77,40 +59,24 @@ fingers.
 | x3a, x4a | 5/0.5 | 1 unit each |
 | xmyn, x4b | 30/0.5, 6 fingers | 2 units of 3 fingers of 5 um |
 | xcn_l, xcn_r | 60/0.5, 6 fingers | 2 units of 3 fingers of 10 um |
-| x5 | 40/0.5, 4 fingers | 2 units of 2 fingers of 10 um |
-| xmyp | 38.5/0.5, 4 fingers | 2 units of 2 fingers of 9.625 um |
-| xb1, xb2 | 20/2 | 2 units of 10/2 each |
-| xrq | 40/0.6, 4 fingers | 1 unit of 4 fingers of 10 um |
-| xcp_l, xnc, xpc, the ten enable switches and the other 34 devices of the slew enhancement | as drawn in the schematic | 1 unit each, with the schematic's fingers |
-| rboost_a, rboost_b, rx | rppd 0.5/98 | 2 segments of 49 um in series |
+| x5, xmyp | 40/0.5, 4 fingers | 2 units of 2 fingers of 10 um |
+| xcp_l, xnc, xpc and the ten enable switches | as drawn in the schematic | 1 unit each |
+| rboost_a, rboost_b | rppd 0.5/98 | 2 segments of 49 um in series |
 | rdeg_a, rdeg_b | rppd 0.5/39 | 1 segment |
-| rn, rn_l, rp, rp_l | rppd 0.5/9, 0.5/5.7 | 1 segment |
-| rref, ratt | rhigh 0.5/18, 0.5/40 | 1 segment |
-| rlp | rhigh 0.5/300 | 6 segments of 50 um in series |
+| rn, rn_l, rp, rp_l | rppd 0.5/9, 0.5/3.8 | 1 segment |
 | C1, C2 | cap_cmim 164 x 164 | 5 columns of 6 units, 29.94 um square (26,892 um2) |
-| Cx | cap_cmim 103 x 103 | 3 columns of 3 units, 34.33 um square (10,607 um2) |
-| Clp | cap_cmim 36.7 x 36.7 | 1 unit |
 
 x3a and x4a keep the schematic's single 5 um finger, because split into narrower units they no
 longer match the 5 um fingers of xmyn and x4b, and the K = 6 gain falls with the narrow-width
 effect. The resistors are drawn in as few pieces as the row height allows, since each extra pair of
-heads adds about 140 Ohm of contact resistance (2 x 35 Ohm um over 0.5 um). The generator stops a
-MIM unit at 30 um unless told otherwise; the script allows up to 75 um and stops on a unit above
-5625 um2 (MIM.g).
+heads adds about 140 Ohm of contact resistance (2 x 35 Ohm um over 0.5 um).
 
 xbn keeps its single 1.33 um finger, while the mirrors it feeds are drawn in 2 um units, half the
-schematic's 4 um fingers. The narrower units carry a little less current per um; on the second-cut
-layout the extracted amplifier drew 25.18 uA against 26.00 uA on the schematic, and a copy of the
-schematic deck of ota_dc at tt, with xpb_sink, xsink_r, xsink_f, xpb, xload_r and xload_f given
-2 um fingers, read 25.15 uA, so the unit width accounts for the difference. Units of 4 um would
-leave the pairs xsink_r/xsink_f and xload_r/xload_f without a common centroid.
-
-Magic names a generated cell by a hash of its parameter values and draws a second parameter set
-with the same hash into the first set's cell. nmos 5/0.5 with two fingers has the hash of 1/0.5
-with one; in a first build of this layout, with xe2o at 10/0.5 in two fingers, both were drawn into
-one cell, and Magic's GDS output reported "no room for contacts". The script gives such a set a
-spare parameter, which the generators ignore, so that it gets a cell of its own (test
-script_hash_twins).
+schematic's 4 um fingers. The narrower units carry a little less current per um, so the extracted
+amplifier draws 25.18 uA against 26.00 uA on the schematic. A copy of the schematic deck of ota_dc
+at tt, with xpb_sink, xsink_r, xsink_f, xpb, xload_r and xload_f given 2 um fingers, read 25.15 uA,
+so the unit width accounts for the difference. Units of 4 um would leave the pairs xsink_r/xsink_f
+and xload_r/xload_f without a common centroid.
 
 ## Matching
 
@@ -123,25 +89,16 @@ script_hash_twins).
   each end.
 - The pairs xcg_r/xcg_f, xmyn/x4b, xcn_l/xcn_r, xf_r/xf_f and x5/xmyp are in ABBA order with dummies
   at the ends. x3a/x4a are side by side between two dummies.
-- The slew-enhancement pair xb1/xb2 is in ABBA order with a dummy at each end.
-- The NMOS mirrors of the pair are one group in the order xbe_n xb1c xb2d xb1d xbf_n between two
-  dummies: the diode xb2d in the middle, xb1d and its copy xb1c on either side of it, and the two
-  copies of b2 at equal distances. The PMOS mirror from bp1 is xbe_p xbp1 xbf_p between two
-  dummies. Each device is one unit at the schematic's width, for the same narrow-width reason as
-  x3a and x4a: the dead zone's k = 1.4 is the ratio of the 2.8 um and 2 um widths.
-- The other devices of the slew enhancement are grouped by side without dummies. Their ratios set
-  the gain of each side, not an offset.
-- The resistor pairs sit side by side in the same orientation, and so do rref and ratt.
+- The resistor pairs sit side by side in the same orientation.
 
 Every transistor unit has its own guard ring, so the arrays are one unit deep and the pitch is set
 by the rings. The quad needs separate wells anyway, since x1a and x1b sit on sr and x2a and x2b on sf.
 
 ## Wells and ties
 
-Each NMOS unit and each resistor sits in a p+ ring tied to vss, so every N+ area lies within a few
-micrometres of a substrate tie (LU.b asks for 20 um). Each PMOS unit has its own NWell with an n+
-ring tied to its bulk: VIN for most, sr for x1a, x1b and xs13r, sf for x2a, x2b and xs13f, pl for
-xcp_l, and bt for xb1 and xb2. xf2o has its source on rq and its bulk on VIN.
+Each NMOS unit and each resistor sits in a p+ ring tied to vss. Each PMOS unit has its own NWell
+with an n+ ring tied to its bulk: VIN for most, sr for x1a, x1b and xs13r, sf for x2a, x2b and
+xs13f, and pl for xcp_l.
 
 ## Verification
 
@@ -150,31 +107,16 @@ xcp_l, and bt for xb1 and xb2. xf2o has its source on rq and its bulk on VIN.
 | Check | Result |
 |---|---|
 | DRC, kit's KLayout deck | no violation |
-| LVS, Magic and netgen | match, 102 devices, 50 nets and 9 ports after merging the 260 drawn devices |
-| pex | 4,448 fF of wiring capacitance in 847 capacitors, 262 of them under 0.1 fF; no wire resistance (parasitics "c") |
-| faults, ota_track_pitch | caught |
-| ota_iq, bench ota_dc at tt, extracted layout | 26.65 uA against the 8 uA budget, open |
-| ota_iq on the schematic (`signoff sim signoff/ota.toml ota_dc --corner tt --schematic`) | 27.54 uA |
-| `make rules` | no LU.b violation (74 ties), no wide-metal violation; smallest space beside a wide line 0.500 um on Metal3, 0.600 um on Metal4 and Metal5 |
+| LVS, Magic and netgen | match, 58 devices, 31 nets and 8 ports after merging the 189 drawn devices |
+| pex | 2,731 fF of wiring capacitance, no wire resistance (parasitics "c") |
+| ota_iq, bench ota_dc at tt, extracted layout | 25.18 uA against the 8 uA budget, open |
+| ota_iq on the schematic (`signoff sim signoff/ota.toml ota_dc --corner tt --schematic`) | 26.00 uA |
 
-The extracted amplifier draws 0.89 uA less than the schematic, close to the 0.82 uA of the second
-cut, which came from the unit widths of the mirrors (Device sizes).
+Among the inner nodes the extraction now gives 223 fF on nr, 224 fF on ps and 129 fF on out, and
+753 fF on vout, which carries both bottom plates. The layout of the first cut, with the bottom
+plates on nr and ps, had 414 fF and 419 fF there.
 
-The planted fault tests/faults/ota_track_pitch.patch, applied to a copy of the repository, makes
-`make rules` report 131 Metal3 spaces of 0.200 um beside the wide tracks (at least 0.24 um), and
-signoff's fault check reads the same.
-
-Among the inner nodes the extraction gives 236 fF on nr, 229 fF on ps, 225 fF on out and 787 fF on
-vout, which carries the bottom plates of C1 and C2. On the second-cut layout they were 223 fF,
-224 fF, 129 fF and 753 fF; out now also runs to xe2o, xf2o and xrq in rows 9 and 10. The input side
-takes 126 fF on ref, 138 fF on refi, 172 fF on fb and 136 fF on fbs; the largest couplings between
-them and a signal net are fb to fbs (28 fF), fb to refi (27 fF), ref to fbs (36 fF, beside the 2 pF
-of Clp between the two), and fb to bp1 (11 fF).
-
-## Load step with the extracted second-cut amplifier
-
-This section and the next are from the layout of the second cut (commit c4b0385), with 50 devices
-and without the slew enhancement. Neither run has been repeated on the present layout.
+## Load step with the extracted amplifier
 
 After `signoff extract signoff/ota.toml ota`, with the layout key in signoff/ambro.toml, we ran
 `signoff sim signoff/ambro.toml load_step --corner tt,slow_cold,fast_hot --samples 0 -j 2` on the
@@ -193,7 +135,7 @@ h7_ls, on the first build of this layout with the old spine order, read within 0
 undershoot and 2.2 mV on the overshoot of run h7_ls2. The rows with mismatch samples were not run
 on this layout.
 
-## Quiescent current with the extracted second-cut amplifier
+## Quiescent current with the extracted amplifier
 
 `signoff sim signoff/ambro.toml iq --corner tt --samples 0` gives 30.50 uA on the schematic (run
 h7_iq_reg_sch, with `--schematic`) and 29.68 uA with the extracted amplifier (run h7_iq_reg2), both
@@ -204,15 +146,11 @@ Floorplan.
 ## Open points
 
 - The amplifier draws more than three times its 8 uA budget on the schematic too, so the ota_iq row
-  is pending. On the second-cut layout the regulator's iq row, which has its own 40 uA limit, held
-  on the schematic and with the extracted amplifier; it has not been run on this layout.
+  is pending. The regulator's iq row, which has its own 40 uA limit, holds on the schematic and with
+  the extracted amplifier.
 - Antenna rules and the density of a finished tile are not run on the block.
-- The MIM arrays set the height of the block: Cx and Clp with their bars take the top 123 um,
-  above C1, while the device rows end 98 um below the top edge. A denser arrangement, with the capacitors over the rows, is
-  left for a later cut (Attempt at a packed floorplan).
-- The extracted netlist holds 847 capacitors and 4,448 fF of wiring, against 452 and 2,731 fF on
-  the second-cut layout, roughly in step with the device count (93 against 50). How much longer
-  the benches that hold the extracted amplifier run has not been measured.
+- The MIM arrays set the height of the block. A denser arrangement, with the capacitors over the
+  rows, is left for a later cut.
 
 ## Attempt at a packed floorplan
 
@@ -223,7 +161,7 @@ under the two capacitors, each as 3 by 2 units of 66.95 um, and the input quad i
 above them. The script stands in the history as the commit "Amplifier layout: the device rows
 and all spines but ref and fb under C1 and C2".
 
-| Figure | Spread floorplan (second cut) | Packed floorplan |
+| Figure | Spread floorplan (this layout) | Packed floorplan |
 |---|---|---|
 | Block | 382 um by 404 um, 154,330 um2 | 203 um by 295 um, 59,983 um2 |
 | MIM | 53,788 um2 | 53,788 um2 (90% of the block) |
