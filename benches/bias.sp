@@ -58,5 +58,8 @@ end
 meas tran isupply avg i(vin) from=22u to=25u
 let iq_ua = -isupply * 1e6
 print iq_ua
+
+* RUN COST
+rusage all
 .endc
 .end

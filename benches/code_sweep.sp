@@ -103,6 +103,9 @@ end
 let vout_code16_v = vout_code[16]
 let step_pct = 100 * (vout_code[31] - vout_code[0]) / 31 / 1.2
 print static_code steps_down vout_code16_v step_pct
+
+* RUN COST
+rusage all
 .endc
 
 .end

@@ -50,5 +50,8 @@ let trip_up_mv = (v_up - v_ref) * 1e3 - 0.125
 let trip_down_mv = (v_down - v_ref) * 1e3 + 0.125
 let hysteresis_mv = trip_up_mv - trip_down_mv
 print trip_up_mv trip_down_mv hysteresis_mv
+
+* RUN COST
+rusage all
 .endc
 .end

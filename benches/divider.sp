@@ -43,6 +43,9 @@ let fix_ratio = v(fix) / v(vout)
 let fix_error_pct = 100 * (fix_ratio / 0.499 - 1)
 let code16_ratio = v(fb) / v(vout)
 print fix_ratio fix_error_pct code16_ratio
+
+* RUN COST
+rusage all
 .endc
 
 .end

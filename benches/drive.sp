@@ -68,6 +68,9 @@ let sink_ua = -1e6 * step_low
 let source_ua = 1e6 * step_high
 let kick_mv = 1000 * (vout_before - kick_depth)
 print sink_ua source_ua couple_sink_ua couple_source_ua kick_mv
+
+* RUN COST
+rusage all
 .endc
 
 .end

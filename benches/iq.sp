@@ -58,6 +58,9 @@ let final_from = end_at - 5u
 meas tran vout_final_v avg v(vout) from=$&final_from to=$&end_at
 let vout_error_pct = 100 * abs(vout_final_v - 1.2) / 1.2
 print iq_ua vout_error_pct
+
+* RUN COST
+rusage all
 .endc
 
 .end

@@ -52,6 +52,9 @@ if sink_enable < 0.5
 else
   echo "line: search sink enabled during the measurement"
 end
+
+* RUN COST
+rusage all
 .endc
 
 .end

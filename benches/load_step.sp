@@ -55,6 +55,9 @@ if sink_enable < 0.5
 else
   echo "load_step: search sink enabled during the measurement"
 end
+
+* RUN COST
+rusage all
 .endc
 
 .end

@@ -67,6 +67,9 @@ if $sink_level < 0.5 and $low_level < 1.0 and $high_level > 1.0
 else
   echo "psrr: search sink enabled or code not 16 at the operating point"
 end
+
+* RUN COST
+rusage all
 .endc
 
 .end

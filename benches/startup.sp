@@ -112,6 +112,9 @@ let settled_at = (last_outside gt done_time) * last_outside + (last_outside le d
 let settle_us = 1e6 * (settled_at - 1.05u)
 let done_us = 1e6 * (done_time - 1.05u)
 print settle_us done_us
+
+* RUN COST
+rusage all
 .endc
 
 .end

@@ -72,6 +72,9 @@ let final_from = end_at - 2u
 meas tran vout_final_v avg v(vout) from=$&final_from to=$&end_at
 let hold_error_pct = 100 * abs(vout_final_v - 1.2) / 1.2
 print code_at_done code_at_end trim_kept hold_error_pct
+
+* RUN COST
+rusage all
 .endc
 
 .end

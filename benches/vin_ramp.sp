@@ -58,6 +58,9 @@ let final_from = end_at - 1u
 meas tran vout_final_v avg v(vout) from=$&final_from to=$&end_at
 let ramp_trim_error_pct = 100 * abs(vout_final_v - 1.2) / 1.2
 print ramp_trim_error_pct
+
+* RUN COST
+rusage all
 .endc
 
 .end

@@ -203,7 +203,9 @@ specification, the architecture and the locked rows. A second review of the plan
        and degeneration of the quad reached 29 degrees. The structure needs a pull-up that
        answers large errors on its own first (R11).
      - Row ``phase_margin`` (pending with its best figure); loop and amplifier notes (Levers
-       weighed, Attempt at a third cut) with each attempt's figures and hand analysis.
+       weighed, Attempt at a third cut, Attempt at a third cut with slew enhancement) with each
+       attempt's figures and hand analysis. The slew-enhanced attempt kept 36.1 degrees nominal
+       on the schematic but carried B2 of the review below.
    * - R11
      - Gate drive of 9.0 uA (sink) and 7.4 uA (source) against 200 uA: the boost of the
        recycling mirrors is the main path's gain.
@@ -214,6 +216,39 @@ specification, the architecture and the locked rows. A second review of the plan
        acts only on large errors, a new loop to be reviewed before it is built.
      - Rows ``drive_sink`` and ``drive_source`` (pending); rows ``undershoot`` and
        ``overshoot`` with samples, met in CI run E of the second cut.
+   * - 16
+     - The boost closes a fast loop of its own through C1 and C2; a 5 mS slope released 50 ns
+       late rings or oscillates.
+     - fatal
+     - Plan rule: beta g_b (t_d + tau_i) / (alpha C) of 0.4 at most at every load where the
+       boost fires. Not met by the attempted boost (B1 of the review below), so it is not built.
+     - Drive bench turn-off times and the tap-step ring bench, run on the attempt (amplifier
+       notes); not in the configuration, since the boost did not land.
+   * - 17
+     - A source side that parks the gate at VIN hands over to the sink side after a load release.
+     - serious
+     - Plan rule: the source side stops at a replica gate level. The attempt limited it with a
+       1:22 copy of the pass (B8 below). Not built.
+     - Releases from 20 mA to 1 mA and 100 uA at tt and slow_cold; not run.
+   * - 18
+     - No fixed dead zone fits the cut path's rest error and the trial steps.
+     - serious
+     - Plan rule: the boost's input is AC-coupled or the tap is walked one code per clock. The
+       attempt AC-coupled it over 2 us, so its rest current was only the boost's own offset
+       (B5 below). Not built.
+     - Rest current with mismatch and the 30-seed run of the rest error; not run.
+   * - 19
+     - Start-up and wake-up ramp at the boost's limit and overshoot.
+     - serious
+     - Plan rule: enable by ready, limit near 30 uA until fb first enters the dead zone. The
+       attempt kept both outputs off until then (B6, B7 below). Not built.
+     - Start-up of the attempt at tt: peak 1.26 V with no load, 1.23 V at 1 mA.
+   * - 20
+     - The model has no boost, so model_agreement fails once the boost works.
+     - serious
+     - The model carries the boost from a block run at the same corner. A boost block bench
+       was written for the attempt; the model stays without a boost while no boost is built.
+     - Row ``model_agreement`` (met on the second cut).
    * - R14
      - The drawn amplifier takes 154,330 um2, 8.6 times the reference design's whole regulator,
        with C1 and C2 beside a sparse block of device rows.
@@ -282,3 +317,100 @@ reviewed on paper first, against the specification and the plan only, with assum
      - minor
      - None.
      - Load step and iq at every corner.
+
+Proposed third cut with slew enhancement
+----------------------------------------
+
+The third cut of the architecture's section "Gate node (third cut)" was drawn up as a concrete
+circuit and reviewed by hand calculation before it was built, against the specification, the plan
+and the proposal only. The proposal kept the attenuator cut of R10 (0.38 of the tap error at the
+quad) and added a boost: a 20 um / 2 um pair on fb against fbs (fb through 1 MOhm, 2 pF to ref), a
+current-subtraction dead zone with k = 1.4, chains of x8, x8, x5 to 160 uA into or out of the gate,
+a 1:22 copy of the pass device in the source path, and a latch that keeps both outputs off until
+fb first comes within the dead zone after ready. The circuit was simulated on the schematic while
+the review ran (amplifier notes, Attempt at a third cut with slew enhancement) and is not kept,
+because of B1 and B2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - B1
+     - The boost's own loop through C1 and C2 is past the plan's bound at every load. With the
+       simulated slopes (1.5 mS at tt, 2.2 mS at fast_hot between 30 and 60 mV) and on times of
+       67 to 76 ns, beta g_b (t_d + tau_i) / (alpha C) is 1.6 to 2.1 at 1 mA and about 3.5 at
+       10 uA, against 0.4. With Cc at 5 pF, tau_i is 1.5, 11.5 and 92 ns at 1 mA, 102 uA and
+       10 uA.
+     - fatal
+     - Not built. The bound allows 0.37 mS at 1 mA and 0.17 mS at 10 uA at these delays, or a
+       much shorter delay near the dead-zone edge, where e0 is charged by nanoamperes.
+     - Ring bench of the attempt (tap steps of codes 16 to 8 and 16 to 24): vout swung by 51 to
+       286 mV for a 38 mV target change. Drive bench turn-off times of the attempt.
+   * - B2
+     - The attenuator carries DC current from the tap whenever the tap is off ref: E / 339 kOhm
+       lowers the fixed tap through the ladder and moves vref through its 10 kOhm, so the trim no
+       longer cancels the rest error E and leaves about 0.94 E at vout (0.31% sigma for 4 mV
+       sigma). With vout at 0 V the ref pin feeds about 1.8 uA into the divider.
+     - fatal
+     - Not built. The main path's gain must be cut without DC current in the tap: a lower
+       transconductance of the quad, or a buffer ahead of the attenuator.
+     - Start-up of the attempt at tt: 0.42% to 0.52% trimmed error with no load (second cut
+       0.02%).
+   * - B3
+     - The trial steps of 19.2 and 20.4 mV reach fb as about 10 mV through the tap's 150 kOhm
+       against the attenuator and the 1 MOhm, under the dead zone (9 to 16 mV), so the main path
+       settles each trial alone with a time constant of 1.0 us and vout still moves about 4.5 mV
+       from 2 to 4 us after the step.
+     - serious
+     - With B2 fixed fb sees about 15 mV; then k of about 1.25, or the controller walking the
+       tap one code per clock.
+     - Ring bench: 1.9 to 21 mV peak to peak from 2 to 4 us after the step in the attempt.
+   * - B4
+     - The supply feedforward is the earlier attempt's 16 pF through 50 kOhm into fr (0.8 us),
+       which the plan rules out; after a 0.5 V swing of fr it returns about 10 uA for about
+       1 us.
+     - serious
+     - Inject the ripple through a mirror diode, so that fr stores no charge.
+     - No-load search peak at slow_cold and fast_hot; psrr.
+   * - B5
+     - The boost's own offset is about 3.1 mV sigma (pair 0.71 mV, the 2 um by 2 um copies 1.4
+       to 2.25 mV each), so D at -40 C (9.1 mV) is only 2.9 sigma, and a sample past D puts
+       about 3.5 uA per mV into the gate at rest.
+     - serious
+     - Four times the mirror area, with D set together with B3.
+     - Boost bench with mismatch and fb equal to fbs: gate current under 10 nA for every sample.
+   * - B6
+     - Between bias start and arming the sink chain runs with fb at about 0.27 V against fbs held
+       at ref, and carries about 37 uA from VIN into the clamp of its last diode, also through a
+       brown-out.
+     - minor
+     - Switches in the sources of the first copies, and the tail gated by ready.
+     - VIN current from bias start to arming.
+   * - B7
+     - The latch arms at 0.1 uA of sink excess, about 24 mV at tt rather than 3 mV past D, and
+       then releases a 32 uA step with the full limit.
+     - minor
+     - Arm from a 10:1 copy at about 3 uA of output current.
+     - Start-up peak at the three corners.
+   * - B8
+     - The 1:22 copy of the pass caps the source current at 45 uA at 1 mA, so ``drive_source``
+       cannot pass whatever the delay.
+     - minor
+     - A diode replica at the divider current that sets where the source side stops.
+     - Row ``drive_source`` at 1 mA.
+   * - B9
+     - Two new nodes are held by leakage alone: rq while the gate is at VIN and the latch is
+       clear, and sk in power-down.
+     - minor
+     - A PMOS from VIN to rq gated by the latch, and sk cleared from ready low.
+     - Operating point with en low and with pd high.
+
+Found sound in the same review: the component values from their geometry, the attenuation of 0.38
+and the main path's 1.0 us, the dead zone's n Vt ln k and its 2.7 mS slope at the edge, the chain
+gains and limits, 1.25 uA added at rest, the headroom of every new device at slow_cold and 2.5 V,
+the latch's reset, brown-out and wake-up sequences, and the DC path of every new node with en low.

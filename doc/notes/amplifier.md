@@ -261,3 +261,80 @@ margin. The 200 uA must come from a boost that is large only for large errors: a
 from the quad's difference that adds to the output branches once the error passes some tens of
 millivolts. That is a new loop and goes to a review first. It is not built, and rows drive_sink
 and drive_source stay pending. It is also what the attempt above lacked at no load.
+
+
+## Attempt at a third cut with slew enhancement
+
+This attempt follows the architecture's section "Gate node (third cut)": the main path cut against
+C1 and C2 as in the attempt above, and a boost that adds current into the gate only for large errors.
+It added a stage, a loop and the pin ready, so the concrete circuit was reviewed by hand first
+(design review, Proposed third cut with slew enhancement). It is not kept, because of review
+findings B1 and B2. The netlist and its benches stand in the history as the commit "Third-cut amplifier
+with slew enhancement (attempt)".
+
+### Circuit
+
+| Part | Devices | Reason |
+|---|---|---|
+| Main path | attenuator 59 kOhm and 130 kOhm (rhigh), feedforward 16 pF through 50 kOhm into fr, Rp 3 kOhm, MyP 38.5 um, Cc 5 pF | as the attempt above |
+| Boost input | xb1 (fb) and xb2 (fbs), 20 um / 2 um, 0.5 uA tail; fbs fed from fb through 1 MOhm and tied to ref by 2 pF | the pair sees the error high-passed over 2 us, so never the main path's rest error |
+| Dead zone | e0 gets I1 - 1.4 I2, f0 gets I2 - 1.4 I1, each into a diode | each side starts at n Vt ln 1.4, 9 mV at -40 C, 12 mV at 27 C, 16 mV at 125 C |
+| Sink chain | x8, x8, then x5 (160 uA), later x1 (32 uA) | current rises from zero at the edge |
+| Source chain | x8, x8, x5 (160 uA), through a 1:22 copy of the pass with its gate on out | fades as the pass current falls |
+| Arming | latch reset by ready low, set by ready high with the sink excess under 0.1 uA | both outputs clamped off and fbs held at ref until fb first enters the dead zone |
+
+### Hand analysis against the plan's rules
+
+- Loop bound. At the dead-zone edge the pair gives (k / (1 + k)) It / (n Vt) = 8.3 uS, times 320 is
+  2.7 mS. The boost bench gave 1.5 mS at tt between 30 and 60 mV. With alpha C = 35.5 pF, beta 0.5, a
+  turn-off of 40 ns and tau_i of 1.5 ns at 1 mA, the bound reads 0.87 at 1 mA and about 1.9 at
+  10 uA, and the review's count with the on time of 76 ns gives 1.6 to 2.1. The bound allows
+  0.37 mS at 1 mA and 0.17 mS at 10 uA at these delays. The x1 sink chain (0.49 mS, 29 ns off)
+  meets it at 1 mA (0.2) but not at 10 uA (0.55).
+- Rise from zero. The excess node is a difference of currents, so nothing flows below D.
+- Source stop. The 1:22 copy caps the source current at I_pass / 22, 45 uA at 1 mA and 0.1 uA at the
+  divider's 2 uA, so it also caps drive_source.
+- Rest error. AC coupling leaves the boost's own offset, which the review put at 3.1 mV sigma
+  against D = 9 mV at -40 C.
+- Enable and start limit. Zero until armed, about 1.4 uA added at tt.
+- Supply feedforward. Unchanged from the attempt above, which the plan rules out (review B4).
+
+### Figures
+
+From `signoff sim signoff/ambro.toml BENCH --schematic --samples 0` on the attempt's netlist, nominal
+devices. Variant A has the x5 sink chain, variant B the x1 sink chain.
+
+| Figure | Second cut | Variant A | Variant B |
+|---|---|---|---|
+| Boost bench, sink at -30 / -60 mV, tt | none | 39.4 / 84.3 uA | 12.7 / 26.6 uA |
+| Boost bench, source at +30 / +60 mV, tt | none | 18.3 / 37.2 uA | 18.2 / 37.2 uA |
+| Boost bench, off time at 60 mV, sink / source, tt | none | 39 / 54 ns | 29 / 54 ns |
+| Undershoot, worst of three corners | 122.1 mV | 146.1 mV (fast_hot) | 145.3 mV (fast_hot) |
+| Overshoot, worst of three corners | 125.7 mV | 157.3 mV (fast_hot) | 158.2 mV (fast_hot) |
+| drive_sink / drive_source at tt | 9.8 / 8.5 uA | 53.0 / 12.9 uA | 16.4 / 13.3 uA |
+| Phase margin, worst nominal point | 25.1 deg | 36.1 deg (slow_cold, 1 uF, 200 uA) | same main path |
+| PSRR at 10 kHz, worst | 44.1 dB | 46.5 dB (tt) | not run |
+| Trimmed error at tt, 1 mA / no load | 0.143% / 0.018% | 0.023% / 0.52% | 0.028% / 0.42% |
+| Start-up peak at tt, 1 mA / no load | | 1.230 / 1.260 V | not read |
+| Tap step 16 to 24, vout's whole swing for a 38 mV change | | 175 to 286 mV | 51 to 120 mV |
+| Tap step, vout peak to peak 2 to 4 us after it, worst | | 94 mV (tt, 10 uA) | 21 mV (fast_hot, search sink on) |
+
+The tap steps came from the ring bench of the attempt, which loads the new code by a 50 ns busy pulse
+at 1 us (or with the search sink on), and whose operating point failed at slow_cold with a load. The
+small load steps at the three worst points of the margin table read 0.327, 0.295 and 0.002 for the
+rebound over the dip against the 0.350 of a 35-degree loop.
+
+### Why it fell short
+
+- The boost's own loop through C1 and C2 rings (B1). A tap step of 38 mV at vout swung vout by 51 to
+  286 mV with either chain, so the trial steps that the boost was meant to settle got worse.
+- The attenuator draws DC current from the tap (B2), so the trim no longer cancels the main path's
+  rest error: 0.42 to 0.52% at no load against 0.02% on the second cut.
+- The trial steps reach fb as about 10 mV (B3), under the dead zone, and the cut main path closes the
+  last part with a time constant of 1.0 us, so the tap-step ring row (1 mV from 2 to 4 us) is missed
+  by a factor of 2 to 20 even where the boost stays quiet.
+
+A next attempt needs the cut made without current in the tap (a lower transconductance of the quad,
+which means re-biasing the whole amplifier), a boost whose delay near the dead-zone edge is a few
+nanoseconds or whose slope follows the pass device's gm, and the trial steps either walked one code
+per clock or made large enough at fb to fire the boost.
