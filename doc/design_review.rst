@@ -358,7 +358,10 @@ because of B1 and B2.
        sigma). With vout at 0 V the ref pin feeds about 1.8 uA into the divider.
      - fatal
      - Not built. The main path's gain must be cut without DC current in the tap: a lower
-       transconductance of the quad, or a buffer ahead of the attenuator.
+       transconductance of the quad, or a buffer ahead of the attenuator. The third attempt made
+       the cut on a divider between the level-shifter outputs, which carries no tap current, but
+       left PSRR at 39.8 dB at fast_hot and the no-load trim at 1.83% (amplifier notes, Third
+       attempt).
      - Start-up of the attempt at tt: 0.42% to 0.52% trimmed error with no load (second cut
        0.02%).
    * - B3

@@ -59,6 +59,12 @@ margin, and a packed floorplan of the amplifier (59,983 um2 against 154,330 um2,
 3,026 um2 of it) made the extracted benches slower and stopped the code sweep. Neither is kept.
 The loop, amplifier and layout notes record both with their figures.
 
+Two more third cuts added a slew-enhancement boost for large errors, reviewed by hand before it
+was simulated (design review, Proposed third cut with slew enhancement). The boost's own loop
+through C1 and C2 rings, the attenuator cut breaks the trim at no load, and a cut on a divider
+between the level-shifter outputs, which loads no tap, leaves PSRR at 39.8 dB at fast_hot. The
+second cut stays, and the amplifier notes record all three attempts with their figures.
+
 ## Results
 
 Run E is `.ci/run` on a clean clone of commit c4b0385, with an empty HOME. Its circuits, decks and

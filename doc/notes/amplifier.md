@@ -270,7 +270,9 @@ C1 and C2 as in the attempt above, and a boost that adds current into the gate o
 It added a stage, a loop and the pin ready, so the concrete circuit was reviewed by hand first
 (design review, Proposed third cut with slew enhancement). It is not kept, because of review
 findings B1 and B2. The netlist and its benches stand in the history as the commit "Third-cut amplifier
-with slew enhancement (attempt)".
+with slew enhancement (attempt)", its layout (DRC clean, LVS matched, 210,315 um2) and its model (the
+boost from a block run at each corner, model_agreement 3.95 to 4.89% against the schematic) as the
+commit after it.
 
 ### Circuit
 
@@ -338,3 +340,58 @@ A next attempt needs the cut made without current in the tap (a lower transcondu
 which means re-biasing the whole amplifier), a boost whose delay near the dead-zone edge is a few
 nanoseconds or whose slope follows the pass device's gm, and the trial steps either walked one code
 per clock or made large enough at fb to fire the boost.
+
+### Third attempt: the cut at the follower outputs
+
+Review finding B2 is removed by cutting the gain where no current can reach the tap. The quad's
+sources now sit on a divider between the two level-shifter outputs, sr (one VSG above ref) and sf (one
+VSG above fb), in the order sr, sources of the ref-gated pair, sources of the fb-gated pair, sf. Since
+sf - sr equals fb - ref, a pair whose sources sit a share p along the divider sees (1 - p) of the error
+on the fb side and p on the ref side, and both followers supply the divider's current. The quad
+devices are 10 um wide against the divider's drop, which keeps the amplifier near 26 uA. The boost
+keeps the x1 sink chain, with k = 1.25 (D of 6, 8 and 10 mV at -40, 27 and 125 C, for finding B3)
+and fbs low-passed to vss, so that the comparator's kick on vref does not reach the pair. The
+netlist stands in the history as the commit "Third-cut amplifier, third attempt". Figures are from the
+schematic with nominal devices.
+
+| Cut at the quad | Worst margin of 45 grid points | Where |
+|---|---|---|
+| 0.37 | 31.2 deg | slow_cold, 1 uF, 200 uA |
+| 0.28 | 34.8 deg | slow_cold, 1 uF, 200 uA |
+| 0.25 | 36.0 deg | slow_cold, 1 uF, 200 uA |
+| 0.22 | 37.9 deg | slow_cold, 1 uF, 200 uA |
+
+The divider cut needs about 0.25 where the attenuator needed 0.37 (the attenuator also loaded fb,
+which moved the lead network). The points at slow_cold with 20 mA found no operating point with the
+first guesses of the attempt and are not in the table.
+
+| Figure | Cut 0.22, k 1.4, fbs to ref | Cut 0.25, k 1.25, fbs to vss |
+|---|---|---|
+| Undershoot / overshoot, worst | 148.5 / 133.7 mV (fast_hot) | 150.9 / 124.1 mV (fast_hot) |
+| PSRR at 10 kHz, tt / fast_hot | 46.1 / 39.2 dB | 47.6 / 39.8 dB |
+| Trimmed error at tt, 1 mA / no load | 0.003% / 0.69% | 0.061% / 1.83% |
+| Settling at tt, no load | 39.5 us | 51.0 us |
+| Boost bench at tt, sink / source at 60 mV | not run | 24.8 / 35.1 uA |
+| Tap step, peak to peak 2 to 4 us after it | not run | 2.5 to 24.9 mV |
+
+With the feedforward raised to 24 pF, PSRR fell to 32 dB at tt and fast_hot, so 16 pF stays near
+its best.
+
+Why it fell short:
+
+- PSRR at fast_hot falls under 40 dB once the cut is deep enough for the margin, because the loop
+  gain at 10 kHz falls with it and the feedforward cannot make up the difference.
+- At no load the trim ends high. When done turns the search sink off, the pass device still carries
+  its 100 uA for the 60 to 125 ns that the boost needs to turn on, vout jumps about 66 mV (1.266 V),
+  and only the divider's 2 uA takes it back down. The 1:22 copy in the source path caps the source
+  side at I_pass / 22, 4.5 uA at 100 uA, exactly where it is needed (review finding B8).
+- The boost's own loop is still past the bound (turn-on 50 to 125 ns), and the tap steps still swing
+  vout by 54 to 156 mV for a 38 mV change.
+
+These are the third recorded attempt at a third cut, after the attenuator cut and the slew-enhanced
+cut above. What they show together: the main path's cut that the margin needs costs the PSRR and the
+no-load trim, and a boost built from a 0.5 uA pair is too slow for its own loop. A design that meets
+all of it needs a boost with nanosecond delay near its dead-zone edge (a biased driver whose output
+devices rest a defined voltage below threshold, from a replica), a search sink that is released
+slowly at done, and a source side that stops at a replica level rather than at a share of the pass
+current.
