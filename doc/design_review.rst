@@ -246,8 +246,9 @@ specification, the architecture and the locked rows. A second review of the plan
    * - 20
      - The model has no boost, so model_agreement fails once the boost works.
      - serious
-     - The model carries the boost from a block run at the same corner. A boost block bench
-       was written for the attempt; the model stays without a boost while no boost is built.
+     - The model carries the boost from a block run at the same corner. The attempt's model did
+       (model_agreement 3.95 to 4.89% against its schematic, in the history); the model of the
+       second cut has no boost, since no boost is built.
      - Row ``model_agreement`` (met on the second cut).
    * - R14
      - The drawn amplifier takes 154,330 um2, 8.6 times the reference design's whole regulator,

@@ -59,8 +59,8 @@ margin, and a packed floorplan of the amplifier (59,983 um2 against 154,330 um2,
 3,026 um2 of it) made the extracted benches slower and stopped the code sweep. Neither is kept.
 The loop, amplifier and layout notes record both with their figures.
 
-Two more third cuts added a slew-enhancement boost for large errors, reviewed by hand before it
-was simulated (design review, Proposed third cut with slew enhancement). The boost's own loop
+Two more third cuts added a slew-enhancement boost for large errors, whose circuit was reviewed
+by hand (design review, Proposed third cut with slew enhancement). The boost's own loop
 through C1 and C2 rings, the attenuator cut breaks the trim at no load, and a cut on a divider
 between the level-shifter outputs, which loads no tap, leaves PSRR at 39.8 dB at fast_hot. The
 second cut stays, and the amplifier notes record all three attempts with their figures.
@@ -126,32 +126,46 @@ are in the loop notes.
 
 ## CI time
 
-Run E took 42 min 37 s of wall time and 283 CPU-minutes (16890 s user, 98 s system, from
-/usr/bin/time) on 8 cores. Run D of the same circuits took 26 min 2 s and 170 CPU-minutes on an
-earlier day, so the machine ran about 1.7 times slower for run E; the 30-minute aim is missed on
-it. The table gives, for each ngspice bench, the sum of the wall times of its runs, from each
-run.sp to its run.log. The command benches (model, logic, flow) are not in it. With all 8 cores
-busy, these times are longer than on an idle core.
+Run F is `.ci/run` on a clean clone of commit 8267a99 with an empty HOME, restricted to two cores
+(`taskset -c 0,1`, so signoff ran two jobs). It exited 0 in 1 h 4 min 47 s of wall time with
+126 CPU-minutes (7472 s user, 81 s system, from /usr/bin/time), 55 minutes inside CI's 120-minute
+limit, and ended SIGNOFF OPEN on both configurations with every failure in signoff/pending. Its
+circuits are those of run E, and every figure of the results table came out the same. The same
+circuits on two cores took 1 h 43 min 15 s and 204 CPU-minutes on another day (commit 12505bd), and
+run E took 42 min 37 s and 283 CPU-minutes on 8 cores, so the machine's speed moves these times by
+up to 1.7 times from day to day. The 8-core time of run F's commit was not measured.
 
-| Bench | Runs | Seconds, run E | Seconds, run D |
-|---|---|---|---|
-| startup | 34 | 7051 | 3882 |
-| iq | 8 | 2237 | 1433 |
-| load_step | 15 | 1388 | 847 |
-| line | 15 | 1339 | 740 |
-| vin_ramp | 4 | 995 | 634 |
-| loop | 216 | 885 | 668 |
-| trim_hold | 3 | 519 | 415 |
-| comparator | 2 | 386 | 257 |
-| code_sweep | 1 | 323 | 214 |
-| drive | 3 | 139 | 84 |
-| psrr | 16 | 54 | 41 |
-| bias | 3 | 11 | 10 |
-| divider | 3 | 2 | 1 |
+Every transient deck ends with `rusage all`, so each run prints its transient time points, which do
+not move with the machine's speed. The table gives, for each bench of signoff/ambro.toml, the runs,
+the sum of their wall times in run F (from each run.sp to its run.log, two jobs at a time) and the
+sum of their time points. The loop and psrr benches are AC runs and the divider bench an operating
+point, so they have none. Run E's seconds (8 cores, 8 jobs at a time) are given for comparison.
 
-The planted faults of signoff/ambro.toml took 299 s of wall time in run E. On a 2-core machine
-as slow as run E's, the work needs about 283 / 2 = 142 minutes of CPU per core, over CI's 120
-minutes; at run D's speed it was about 95 minutes. Neither has been run on 2 cores.
+| Bench | Runs | Seconds, run F | Transient time points, run F | Seconds, run E |
+|---|---|---|---|---|
+| startup | 34 | 2992 | 458,109 | 7051 |
+| iq | 8 | 980 | 188,778 | 2237 |
+| load_step | 15 | 618 | 152,467 | 1388 |
+| line | 15 | 613 | 152,349 | 1339 |
+| loop | 216 | 500 | none | 885 |
+| vin_ramp | 4 | 478 | 78,342 | 995 |
+| trim_hold | 3 | 238 | 38,107 | 519 |
+| comparator | 2 | 176 | 207,417 | 386 |
+| model (command) | 3 | 177 | 30,493 (its transistor load step) | not counted |
+| code_sweep | 1 | 133 | 29,708 | 323 |
+| flow (command) | 1 | 120 | none | not counted |
+| logic (command) | 1 | 118 | none | not counted |
+| drive | 3 | 53 | 13,811 | 139 |
+| psrr | 16 | 21 | none | 54 |
+| bias | 3 | 8 | 15,817 | 11 |
+| divider | 3 | 1 | none | 2 |
+
+The whole spec group took 3638 s in run F and its transient runs 1,365,398 time points. The three
+planted faults of signoff/ambro.toml took 199 s (46,050 time points), and signoff/ota.toml, with
+the amplifier's DRC, LVS, extraction and its fault, took under a minute. The startup bench is
+still the largest share (41% of the wall time of the spec group's runs), so a bench added later
+must stay a transient of a few microseconds, and the time points of the whole run must not grow
+without a cut elsewhere.
 
 ## Use
 

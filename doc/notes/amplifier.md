@@ -388,7 +388,7 @@ Why it fell short:
 - The boost's own loop is still past the bound (turn-on 50 to 125 ns), and the tap steps still swing
   vout by 54 to 156 mV for a 38 mV change.
 
-These are the third recorded attempt at a third cut, after the attenuator cut and the slew-enhanced
+This is the third recorded attempt at a third cut, after the attenuator cut and the slew-enhanced
 cut above. What they show together: the main path's cut that the margin needs costs the PSRR and the
 no-load trim, and a boost built from a 0.5 uA pair is too slow for its own loop. A design that meets
 all of it needs a boost with nanosecond delay near its dead-zone edge (a biased driver whose output
