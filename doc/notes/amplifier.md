@@ -388,6 +388,17 @@ Why it fell short:
 - The boost's own loop is still past the bound (turn-on 50 to 125 ns), and the tap steps still swing
   vout by 54 to 156 mV for a 38 mV change.
 
+Two probes of the no-load trim, each a start-up at tt (`signoff sim signoff/ambro.toml startup
+--corner tt --schematic --samples 0 --at load_ma=0,1`) on the third attempt's commit with one change
+that is not committed:
+
+- The search sink released slowly at done (its gate clamp Xsink_clamp at l = 100 um instead of
+  0.45 um): 1.33% at no load instead of 1.83%, 0.035% at 1 mA.
+- The source side fed from VIN without the 1:22 copy: the search ended on code 8 with a peak of
+  1.335 V at no load, because the source side then parks the gate at VIN after a trial and vout
+  stays high with nothing but the divider to pull it down (finding 17 of the architecture's second
+  review).
+
 This is the third recorded attempt at a third cut, after the attenuator cut and the slew-enhanced
 cut above. What they show together: the main path's cut that the margin needs costs the PSRR and the
 no-load trim, and a boost built from a 0.5 uA pair is too slow for its own loop. A design that meets
