@@ -323,14 +323,15 @@ Proposed third cut with slew enhancement
 ----------------------------------------
 
 The third cut of the architecture's section "Gate node (third cut)" was drawn up as a concrete
-circuit and reviewed by hand calculation before it was built, against the specification, the plan
-and the proposal only. The proposal kept the attenuator cut of R10 (0.38 of the tap error at the
+circuit and reviewed by hand calculation against the specification, the plan and the proposal
+only. The proposal kept the attenuator cut of R10 (0.38 of the tap error at the
 quad) and added a boost: a 20 um / 2 um pair on fb against fbs (fb through 1 MOhm, 2 pF to ref), a
 current-subtraction dead zone with k = 1.4, chains of x8, x8, x5 to 160 uA into or out of the gate,
 a 1:22 copy of the pass device in the source path, and a latch that keeps both outputs off until
-fb first comes within the dead zone after ready. The circuit was simulated on the schematic while
-the review ran (amplifier notes, Attempt at a third cut with slew enhancement) and is not kept,
-because of B1 and B2.
+fb first comes within the dead zone after ready. The circuit was sized on the schematic before the
+review, and its layout and model were drawn while the review ran; none of it was committed before
+the findings came back, and none of it is kept, because of B1 and B2 (amplifier notes, Attempt at a
+third cut with slew enhancement).
 
 .. list-table::
    :header-rows: 1
