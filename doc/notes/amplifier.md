@@ -305,7 +305,9 @@ commit after it.
 ### Figures
 
 From `signoff sim signoff/ambro.toml BENCH --schematic --samples 0` on the attempt's netlist, nominal
-devices. Variant A has the x5 sink chain, variant B the x1 sink chain.
+devices. Variant A has the x5 sink chain, variant B the x1 sink chain. The second cut's column is the
+schematic with nominal devices too (second-cut table above), except its trimmed errors, which are
+from CI run E with the extracted amplifier.
 
 | Figure | Second cut | Variant A | Variant B |
 |---|---|---|---|
@@ -373,10 +375,11 @@ first guesses of the attempt and are not in the table.
 | Trimmed error at tt, 1 mA / no load | 0.003% / 0.69% | 0.061% / 1.83% |
 | Settling at tt, no load | 39.5 us | 51.0 us |
 | Boost bench at tt, sink / source at 60 mV | not run | 24.8 / 35.1 uA |
-| Tap step, peak to peak 2 to 4 us after it | not run | 2.5 to 24.9 mV |
+| Tap step, peak to peak 2 to 4 us after it | not run | 2.5 to 24.9 mV (tt and fast_hot) |
 
-With the feedforward raised to 24 pF, PSRR fell to 32 dB at tt and fast_hot, so 16 pF stays near
-its best.
+PSRR at slow_cold found no operating point with the attempt's first guesses in both columns. With
+the feedforward at 10, 20 and 24 pF instead of 16 pF (cut 0.25), PSRR at fast_hot read 34.6, 36.4
+and 32.4 dB, so 16 pF stays near its best, at a narrow optimum.
 
 Why it fell short:
 
@@ -387,7 +390,7 @@ Why it fell short:
   and only the divider's 2 uA takes it back down. The 1:22 copy in the source path caps the source
   side at I_pass / 22, 4.5 uA at 100 uA, exactly where it is needed (review finding B8).
 - The boost's own loop is still past the bound (turn-on 50 to 125 ns), and the tap steps still swing
-  vout by 54 to 156 mV for a 38 mV change.
+  vout by 54 to 156 mV for a 38 mV change (tt and fast_hot).
 
 Two probes of the no-load trim, each a start-up at tt (`signoff sim signoff/ambro.toml startup
 --corner tt --schematic --samples 0 --at load_ma=0,1`) on the third attempt's commit with one change
