@@ -31,7 +31,11 @@ cboard esr 0 1u
 
 * CONTROLLER EDGE CHARGE
 * 0.45 pC for each full clock edge, drawn from vout, so it stops with the clock.
-bedge vout 0 i = 0.375p * abs(ddt(v(clk)))
+* The current of 1 pF on the pin sets it. ddt() of a node in a B source
+* returned 53 mA for 0.4 ns at one falling edge, 50 times the edge's charge.
+vclk_sense clk clk_sense 0
+cclk_sense clk_sense 0 1p
+bedge vout 0 i = 0.375 * abs(i(vclk_sense))
 
 * PIN LOADS
 cdone trim_done 0 20f

@@ -28,7 +28,11 @@ cload vout 0 100p
 iload vout 0 pwl(0 0 1 0)
 
 * CONTROLLER EDGE CHARGE
-bedge vout 0 i = 0.375p * abs(ddt(v(clk)))
+* The current of 1 pF on the pin sets it. ddt() of a node in a B source
+* returned 53 mA for 0.4 ns at one falling edge, 50 times the edge's charge.
+vclk_sense clk clk_sense 0
+cclk_sense clk_sense 0 1p
+bedge vout 0 i = 0.375 * abs(i(vclk_sense))
 
 * PIN LOADS
 cdone trim_done 0 20f

@@ -31,6 +31,8 @@ module ambro_model #(
   localparam real UVLO_FALL = 2.0;
   localparam real VOUT_GOOD = 1.0;
   localparam real SINK_CURRENT = 100e-6;
+  localparam real TRACK_R = 5e3;  // Ohm, tracking switch on, 2 to 8 kOhm over the gate's range at tt
+  localparam real TRACK_DELAY = 2.8e-6;  // s from vout good to the switch's release
   localparam real PI = 3.14159265358979;
 
   // PARAMETERS
@@ -59,12 +61,17 @@ module ambro_model #(
   real nr_rest, ps_drop_rest;  // V at nr, and VIN - ps, at rest
   real myn_vgs_rest, myp_vsg_rest;
 
+  // gate lag-lead: rz from the gate to cz, which returns to VIN; Cc in series with rc
+  real lag_r, lag_c, miller_c, miller_r;
+
   // divider: feedback factor of each code, fixed tap, lead across the upper run
   real beta_code[32];
   real fix_ratio, fix_tau, beta_fast, lead_tau, divider_r;
 
   // STATE
   real gate;  // V
+  real lag;  // V at the node between rz and cz
+  real cc_volts;  // gate - miller, across Cc
   real c1_volts;  // vout - nr
   real c2_volts;  // vout - ps
   real main_current;  // A into the gate node from the main path
@@ -75,6 +82,7 @@ module ambro_model #(
   logic ready, vout_good, rst_n, busy, load, cmp, cmp_clk, strobe, done;
   logic [4:0] code, controller_code;
   real en_rise_time;
+  real good_time;  // s at which vout good last rose
 
   // TABLES
   // Every table has evenly spaced x, so a lookup is one index. Device tables
@@ -169,6 +177,11 @@ module ambro_model #(
     myn_vgs_rest = 0.7 + 2.0 * 0.036 * $ln($exp($sqrt(9e-6 / 5e-6)) - 1.0);
     myp_vsg_rest = 0.7 + 2.0 * 0.036 * $ln($exp($sqrt(9e-6 / 3e-6)) - 1.0);
 
+    lag_r = 400e3;
+    lag_c = 70e-12;
+    miller_c = 4e-12;
+    miller_r = 3e3;
+
     for (int c = 0; c < 32; c++) beta_code[c] = 0.5 / (1.0 + 0.004 * (c - 16));
     fix_ratio = 0.4990;
     fix_tau = 300e-9;
@@ -222,6 +235,10 @@ module ambro_model #(
       else if (name == "myp_vsg") set_table(MYP, 1, count);
       else if (name == "myp_id") set_table(MYP, 0, count);
       else if (name == "myp_vsg_rest") myp_vsg_rest = values[0];
+      else if (name == "lag_r") lag_r = values[0];
+      else if (name == "lag_c") lag_c = values[0];
+      else if (name == "miller_c") miller_c = values[0];
+      else if (name == "miller_r") miller_r = values[0];
       else if (name == "beta_code") begin
         if (count != 32) $fatal(1, "ambro_model: beta_code needs 32 values");
         for (int c = 0; c < 32; c++) beta_code[c] = values[c];
@@ -235,7 +252,7 @@ module ambro_model #(
     end
     if (!$feof(fd)) $fatal(1, "ambro_model: unreadable line after %0d parameters in %s", seen, path);
     $fclose(fd);
-    if (seen != 30) $fatal(1, "ambro_model: %s holds %0d of the 30 parameters", path, seen);
+    if (seen != 34) $fatal(1, "ambro_model: %s holds %0d of the 34 parameters", path, seen);
   endtask
 
   // Icarus cannot hand a string-typed parameter on to an instance, so the
@@ -254,6 +271,8 @@ module ambro_model #(
     fix = 0.0;
     board_volts = 0.0;
     gate = 0.0;
+    lag = 0.0;
+    cc_volts = 0.0;
     ready = 1'b0;
     vout_good = 1'b0;
     cmp = 1'b0;
@@ -262,6 +281,7 @@ module ambro_model #(
     main_current = 0.0;
     lead_state = 0.0;
     en_rise_time = 0.0;
+    good_time = 0.0;
   end
 
   // ENABLE, READY AND RESET
@@ -271,7 +291,10 @@ module ambro_model #(
     if (!en || vin < UVLO_FALL) ready = 1'b0;
     else if (!ready && vin > UVLO_RISE && $realtime * 1e-9 - en_rise_time >= READY_DELAY) ready = 1'b1;
     if (!ready) vout_good = 1'b0;
-    else if (vout > VOUT_GOOD) vout_good = 1'b1;
+    else if (!vout_good && vout > VOUT_GOOD) begin
+      vout_good = 1'b1;
+      good_time = $realtime * 1e-9;
+    end
   end
 
   assign rst_n = ready & vout_good;
@@ -320,8 +343,9 @@ module ambro_model #(
   // pass device's gate-drain capacitance, so they are solved together.
   real error, target, drive_low, drive_high, blend;
   real vsg, pass_current, load_current, c1_current, c2_current, myn_extra, myp_extra;
-  real gate_current, vout_current, c_gate, c_miller, c_out, det, dvout, dgate, beta;
+  real gate_current, vout_current, c_gate, c_miller, c_out, det, dvout, dgate, beta, lag_current, cc_current;
   real board_share;
+  logic tracking;
 
   always #(STEP_NS) begin
     for (int step = 0; step < SUBSTEPS; step++) begin
@@ -360,12 +384,20 @@ module ambro_model #(
       // The table is taken with vout at 1.2 V; near VIN the device leaves saturation.
       pass_current = device_current(PASS, vsg) * $tanh((vin - vout) / 0.2);
       c_gate = interpolate(CAP_GATE, vsg) + ota_cout;
-      c_miller = interpolate(CAP_MILLER, vsg);
+      // Cc leaves the joint solution and carries its own current through rc. The
+      // table was taken at 1 MHz, where rc lowers Cc's share by 1 / (1 + (w rc Cc)^2).
+      c_miller = interpolate(CAP_MILLER, vsg) - miller_c / (1.0 + (2.0 * PI * 1e6 * miller_r * miller_c) ** 2);
+      if (c_miller < 0.0) c_miller = 0.0;
+      cc_current = (gate - vout - cc_volts) / miller_r;
+
+      // Until shortly after vout is good the tracking switch bypasses rz.
+      tracking = !vout_good || $realtime * 1e-9 - good_time < TRACK_DELAY;
+      lag_current = (gate - lag) / (tracking ? TRACK_R : lag_r);
 
       // output node
       load_current = iload + vout / divider_r + (load ? SINK_CURRENT : 0.0);
-      vout_current = pass_current - load_current - c1_current - c2_current;
-      gate_current = main_current + myp_extra - myn_extra;
+      vout_current = pass_current - load_current - c1_current - c2_current + cc_current;
+      gate_current = main_current + myp_extra - myn_extra - lag_current - cc_current;
       c_out = C_CHIP + C_BOARD;
       det = (c_out + c_miller) * (c_gate + c_miller) - c_miller * c_miller;
       dvout = DT * ((c_gate + c_miller) * vout_current + c_miller * gate_current) / det;
@@ -377,6 +409,8 @@ module ambro_model #(
       board_volts = board_volts + dvout;
       vout = board_volts + R_BOARD * board_share * c_out * dvout / DT;
       gate = gate + dgate;
+      lag = lag + DT * lag_current / lag_c;
+      cc_volts = cc_volts + DT * cc_current / miller_c;
 
       // The hold device pulls the gate to VIN until ready, and the amplifier's
       // output swings between the rails.

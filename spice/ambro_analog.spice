@@ -16,7 +16,7 @@
 * BIAS AND REGULATION LOOP
 xbias vin vss en ready ip_ota ip_cmp ip_sink ip_rst ip_shu1 ip_shu2 bias
 xota vin vss en vref fb out vout ip_ota ota
-xpass vin vout gate ready pass
+xpass vin vss vout gate ready good pass
 
 * FEEDBACK
 xdivider vout vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
@@ -46,6 +46,6 @@ xload vin vss vout busy ready ip_shu1 load shift_up
 xstrobe vin vss vout cmp_clk ready ip_shu2 strobe shift_up
 xcomparator vin vss fix vref strobe load ip_cmp above comparator
 xresult vout vss above cmp shift_down
-xreset vin vss vout ready ip_rst rst_n reset_gen
+xreset vin vss vout ready ip_rst rst_n good reset_gen
 
 .ends

@@ -1,4 +1,4 @@
-.subckt reset_gen vin vss vout ready ip rst_n
+.subckt reset_gen vin vss vout ready ip rst_n good
 
 * READY COMPLEMENT
 xrbp readyb ready vin vin sg13_hv_pmos w=1u l=0.5u

@@ -208,6 +208,6 @@ test model-garbled-file {a word in place of a value stops the model} -body {
 
 test model-short-file {a file with a parameter missing stops the model} -body {
     model_run [write_text short.parameters "c1 1 4e-11\nc2 1 4e-11\n"]
-} -returnCodes error -match glob -result {*holds 2 of the 30 parameters*}
+} -returnCodes error -match glob -result {*holds 2 of the 34 parameters*}
 
 cleanupTests

@@ -4,7 +4,8 @@ vsupply vin 0 {vdd}
 vvout vout 0 1.2
 vsg vin gate dc 0 ac 1
 vready ready 0 {vdd}
-xdut vin vout gate ready pass
+vgood good 0 {vdd}
+xdut vin 0 vout gate ready good pass
 
 .control
 set num_threads=1

@@ -95,22 +95,29 @@ if {[catch {
     dict set parameters myn_vgs_rest [expr {$da - $nr}]
     dict set parameters myp_vsg_rest [expr {$ps - $dl}]
 
-    # FT&FC ELEMENTS
-    # The amplifier's own instances of C1, C2, Rn, Rp, MyN and MyP, each set alone.
+    # FT&FC AND GATE ELEMENTS
+    # The amplifier's own instances of C1, C2, Rn, Rp, MyN and MyP, and the pass
+    # block's rz, cz, Cc and rc, each set alone.
     set lines [subcircuit_lines $netlist ota]
-    set deck "* Ft&Fc elements of the amplifier\n\nvc1 c1 0 dc 0 ac 1\nvc2 c2 0 dc 0 ac 1\nvrn rn 0 1\nvrp rp 0 1\n"
+    set deck "* Ft&Fc and gate elements\n\nvc1 c1 0 dc 0 ac 1\nvc2 c2 0 dc 0 ac 1\nvrn rn 0 1\nvrp rp 0 1\n"
     append deck "vmyn_drain myn_drain 0 [expr {$fr - $nr}]\nvmyn_gate myn_gate 0 0\n"
     append deck "vmyp_supply myp_supply 0 $vdd\nvmyp_drain myp_drain 0 $gate_low\nvmyp_gate myp_supply myp_gate 0\n"
     set count 0
-    foreach {kind model nodes first second replacement} {
-        c1 cap_cmim 2 nr vout "c1 0"
-        c2 cap_cmim 2 ps vout "c2 0"
-        rn rppd 3 nr vss "rn 0 0"
-        rp rppd 3 ps vin "rp 0 0"
+    set pass_lines [subcircuit_lines [file join $root spice pass.spice] pass]
+    append deck "vcz cz 0 dc 0 ac 1\nvcc cc 0 dc 0 ac 1\nvrz rz 0 1\nvrc rc 0 1\n"
+    foreach {block kind model nodes first second replacement} {
+        amplifier c1 cap_cmim 2 nr vout "c1 0"
+        amplifier c2 cap_cmim 2 ps vout "c2 0"
+        amplifier rn rppd 3 nr vss "rn 0 0"
+        amplifier rp rppd 3 ps vin "rp 0 0"
+        pass cz cap_cmim 2 lag vin "cz 0"
+        pass cc cap_cmim 2 gate miller "cc 0"
+        pass rz rhigh 3 gate lag "rz 0 0"
+        pass rc rppd 3 miller vout "rc 0 0"
     } {
-        set found [devices_between $lines $model $nodes $first $second]
+        set found [devices_between [expr {$block eq "pass" ? $pass_lines : $lines}] $model $nodes $first $second]
         if {![llength $found]} {
-            error "no $model between $first and $second in the amplifier"
+            error "no $model between $first and $second in the $block"
         }
         foreach device $found {
             append deck "x$kind[incr count] $replacement $model [lindex $device 1]\n"
@@ -134,10 +141,12 @@ set num_threads=1
 ac lin 1 1meg 1meg
 let c1 = abs(imag(i(vc1))) / (2 * pi * 1e6)
 let c2 = abs(imag(i(vc2))) / (2 * pi * 1e6)
-echo "element_capacitors $&c1 $&c2"
+let cz = abs(imag(i(vcz))) / (2 * pi * 1e6)
+let cc = abs(imag(i(vcc))) / (2 * pi * 1e6)
+echo "element_capacitors $&c1 $&c2 $&cz $&cc"
 destroy
 op
-echo "element_resistors $&i(vrn) $&i(vrp)"
+echo "element_resistors $&i(vrn) $&i(vrp) $&i(vrz) $&i(vrc)"
 destroy
 dc vmyn_gate 0 1.5 0.005
 wrdata myn_current.txt i(vmyn_drain)
@@ -147,12 +156,16 @@ wrdata myp_current.txt i(vmyp_drain)
 .endc
 }
     set log [simulate elements $deck]
-    lassign [lindex [echoed $log element_capacitors 2] 0] c1 c2
-    lassign [lindex [echoed $log element_resistors 2] 0] current_rn current_rp
+    lassign [lindex [echoed $log element_capacitors 4] 0] c1 c2 cz cc
+    lassign [lindex [echoed $log element_resistors 4] 0] current_rn current_rp current_rz current_rc
     dict set parameters c1 $c1
     dict set parameters c2 $c2
     dict set parameters rn [expr {1.0 / abs($current_rn)}]
     dict set parameters rp [expr {1.0 / abs($current_rp)}]
+    dict set parameters lag_c $cz
+    dict set parameters lag_r [expr {1.0 / abs($current_rz)}]
+    dict set parameters miller_c $cc
+    dict set parameters miller_r [expr {1.0 / abs($current_rc)}]
     lassign [current_table [read_rows [file join $dir myn_current.txt]] "MyN current" -1] x y
     dict set parameters myn_vgs $x
     dict set parameters myn_id $y
