@@ -194,18 +194,13 @@ specification, the architecture and the locked rows. A second review of the plan
        where the board capacitor's pole is dominant the gate integrates too, between the gate
        pole near 10 kHz and the zero of C1 and C2 against the main path near 430 kHz.
      - serious
-     - None kept. The margin formula of the loop notes was checked against the three worst
-       points and each lever was weighed with it. Cutting the main path's gain to 0.37 with an
-       input attenuator, with a supply feedforward for PSRR, met the margin on the schematic
-       (36.6 degrees over 216 values) but broke the trim at no load (1.08%, code 13, peak
-       1.569 V) and left the overshoot at 192.6 mV extracted, so the second cut stays. A gate
-       stage with a sense copy of the pass was unstable at small board capacitors (-134 degrees)
-       and degeneration of the quad reached 29 degrees. The structure needs a pull-up that
-       answers large errors on its own first (R11).
-     - Row ``phase_margin`` (pending with its best figure); loop and amplifier notes (Levers
-       weighed, Attempt at a third cut, Attempt at a third cut with slew enhancement) with each
-       attempt's figures and hand analysis. The slew-enhanced attempt kept 36.1 degrees nominal
-       on the schematic but carried B2 of the review below.
+     - Third cut: 400 kOhm and 70 pF from the gate to VIN, switched onto the gate at start-up,
+       and 3 kOhm in series with Cc (review C1 to C5 below). Cutting the main path's gain met the
+       margin on the schematic but broke the trim at no load and thinned the overshoot, and the
+       slew-enhanced cut carried B1 and B2 of the review below; neither is kept.
+     - Row ``phase_margin`` over the 216 values with the extracted amplifier, and rows
+       ``ring_1u_10u``, ``ring_1n_200u`` and ``ring_30n_200u`` at the three lowest points; loop
+       and amplifier notes (Third cut, Levers weighed, the attempts).
    * - R11
      - Gate drive of 9.0 uA (sink) and 7.4 uA (source) against 200 uA: the boost of the
        recycling mirrors is the main path's gain.
@@ -419,3 +414,71 @@ Found sound in the same review: the component values from their geometry, the at
 and the main path's 1.0 us, the dead zone's n Vt ln k and its 2.7 mS slope at the edge, the chain
 gains and limits, 1.25 uA added at rest, the headroom of every new device at slow_cold and 2.5 V,
 the latch's reset, brown-out and wake-up sequences, and the DC path of every new node with en low.
+
+Gate lag-lead of the third cut
+------------------------------
+
+The third cut leaves the amplifier as drawn and changes the network at the pass gate: 400 kOhm and
+70 pF in series from the gate to VIN, a transmission gate that puts the capacitor on the gate until
+vout is good, and 3 kOhm in series with Cc (loop notes, Third cut). It adds no stage and no pin, but
+it changes the gate node of the plan, so the proposal was reviewed by hand calculation against the
+specification, the plan and the proposal only, after it had been sized on the schematic with the
+switch released by good alone. The findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - C1
+     - good only says that vout is above 1.0 V. A restart that finds vout still above it (en low
+       for 1 us at no load, a VIN dip, pd during a search) opens the switch with the gate and the
+       capacitor both at VIN; the gate then falls at least 0.6 V through 400 kOhm, vout stands
+       15.6 mV low at the first strobe and decays with 28 us, and the search ends on code 17 or 18.
+     - serious
+     - The switch is now released about 2.8 us after good rises (2 MOhm and 2 pF, set at once by
+       good low), so the capacitor follows the gate after a restart too.
+     - Start-up at tt, no load, with en low from 50 to 51 us (schematic, run by hand): code 16,
+       vout 1.2008 V 85 us later. Logic bench cases en_drop and vin_dip around the model.
+   * - C2
+     - The same rule leaves a wake-up without tracking when the board capacitor holds vout above
+       1.0 V through the 5 us of bias start and ready: 20 mA and 1 uF at slow_cold leave 44 mV
+       (3.7%) of tail, some 41 us to come within 1%.
+     - minor
+     - The delay of C1 covers the wake-up as well. The power-down mode is not built yet; its wake-up
+       benches will run with 100 pF and the recorded 1 uF case.
+     - Wake-up benches of the power-down mode (signoff/pending lists the mode as not built).
+   * - C3
+     - A PMOS switch alone has only the gate node's level as VSG: 0.8 V at slow_cold and 20 mA,
+       near its threshold, so the capacitor stalls above the gate.
+     - minor
+     - Transmission gate: an sg13_hv_nmos beside the PMOS, driven from the inverted delay signal.
+     - Operating-point run of the switch alone at tt (a scratch deck): 2.2 to 8.2 kOhm from a
+       gate level of 0.8 V to 2.8 V.
+   * - C4
+     - The real-number model has no lag-lead branch, Cc resistor or switch, so the runs that only
+       the model makes miss the tail, and the transistors' undershoot moved from 141.9 to
+       123.6 mV worst through parts that the model lacks.
+     - minor
+     - The model carries rz, cz, the switch (5 kOhm on, released 2.8 us after vout good), and Cc
+       with rc as a branch of its own; the pass block's elements come from block runs at each
+       corner.
+     - Row model_agreement at every corner; the controller's bench around the model (all twelve
+       cases).
+   * - C5
+     - The tail grows as 1 / Gm, so a third cut that also lowers the main path's Gm to 0.37 would
+       triple it (70 mV a volt of gate move).
+     - minor
+     - None needed for this cut, which keeps the second cut's Gm. A later cut of the main path
+       must size rz and cz again and go to a review.
+     - Loop grid and start-up of any later cut.
+
+Found sound in the same review: the corner frequencies of the network and its tail of 26 mV a volt
+over 28 us, PSRR and line regulation (the gate and the capacitor's bottom plate both follow VIN),
+the quiescent current (no DC path), the DC path of the new node through rz in every state, and the
+margin at 1 uF and 10 uA, which the reviewer put near 40 degrees by hand, where the loop bench reads
+39.8 degrees nominal.

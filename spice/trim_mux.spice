@@ -110,4 +110,15 @@ Cwire_stage3_3 stage3_3 vss 2f
 Cwire_stage4_0 stage4_0 vss 2f
 Cwire_stage4_1 stage4_1 vss 2f
 Cwire_fb fb vss 20f ; route to the amplifier input
+* Each select pair runs along the switches of its level and back to its latch.
+Cwire_s0 s0 vss 30f
+Cwire_s0b s0b vss 30f
+Cwire_s1 s1 vss 20f
+Cwire_s1b s1b vss 20f
+Cwire_s2 s2 vss 15f
+Cwire_s2b s2b vss 15f
+Cwire_s3 s3 vss 10f
+Cwire_s3b s3b vss 10f
+Cwire_s4 s4 vss 8f
+Cwire_s4b s4b vss 8f
 .ends trim_mux

@@ -112,5 +112,10 @@ for {set level 1} {$level < 5} {incr level} {
     }
 }
 puts $f "Cwire_fb fb vss 20f ; route to the amplifier input"
+puts $f "* Each select pair runs along the switches of its level and back to its latch."
+foreach level {0 1 2 3 4} load {30f 20f 15f 10f 8f} {
+    puts $f "Cwire_s$level s$level vss $load"
+    puts $f "Cwire_s${level}b s${level}b vss $load"
+}
 puts $f ".ends trim_mux"
 close $f

@@ -38,7 +38,7 @@ StrongARM comparator, which sees a fixed tap against the 0.6 V reference, flips.
 
 ## Status
 
-This is the second cut, and every part of the specification is built. Every block of the plan is
+This is the third cut, and every part of the specification is built. Every block of the plan is
 a hand-sized transistor netlist on the kit's sg13g2 devices, and the trim controller runs inside
 ngspice through d_cosim. The error amplifier is drawn (layout/ota.tcl, built by `make layout`). It
 passes the kit's DRC deck and LVS, our own rule script for LU.b and wide metal finds no violation,
@@ -48,22 +48,22 @@ the transistors on the load step (model notes). The controller has a self-checki
 the model and a reset test in Icarus (logic notes), and goes through the kit's stock OpenROAD flow
 (flow/trim_ctrl.tcl, flow notes). The datasheet is doc/datasheet.md.
 
-Every locked row is met except phase_margin (24.3 degrees against 35). The plan's gate-drive rows,
-the amplifier's own 8 uA budget and the comparator's offset spread over 30 seeds are missed as
-well, and so is a drawn amplifier of half today's area. Each stands in signoff/pending, which CI
-prints, with its best figure and its recorded attempts.
+The third cut keeps the second cut's amplifier and changes the pass gate's network: 400 kOhm and
+70 pF from the gate to VIN, switched onto the gate until shortly after vout is good, and 3 kOhm in
+series with Cc (loop notes, Third cut). It meets phase_margin over the 216 values with the
+extracted amplifier, and its cost is a slow tail after a large load step, up to 2% of vout with a
+time constant of 28 us. Every locked row is met. The plan's gate-drive rows, the amplifier's own
+8 uA budget and the comparator's offset spread over 30 seeds are missed, and so is a drawn
+amplifier of half today's area. Each stands in signoff/pending, which CI prints, with its best
+figure and its recorded attempts.
 
-A third cut that cut the main path's gain against C1 and C2 met phase_margin on the schematic
-(36.6 degrees over the 216 values) but broke the trim at no load and left the overshoot without
-margin, and a packed floorplan of the amplifier (59,983 um2 against 154,330 um2, device cells
-3,026 um2 of it) made the extracted benches slower and stopped the code sweep. Neither is kept.
-The loop, amplifier and layout notes record both with their figures.
-
-Two more third cuts added a slew-enhancement boost for large errors, whose circuit was reviewed
-by hand (design review, Proposed third cut with slew enhancement). The boost's own loop
-through C1 and C2 rings, the attenuator cut breaks the trim at no load, and a cut on a divider
-between the level-shifter outputs, which loads no tap, leaves PSRR at 39.8 dB at fast_hot. The
-second cut stays, and the amplifier notes record all three attempts with their figures.
+The slew-enhancement boost of the plan's third cut is not built. Three attempts with a cut main
+path and a boost were made and recorded (amplifier notes, design review, Proposed third cut with
+slew enhancement): the boost's own loop through C1 and C2 rang, the attenuator cut broke the trim at
+no load, and a cut between the level-shifter outputs left PSRR at 39.8 dB at fast_hot. The boost's
+rows (drive turn-off, the trim-step ring, releases, rest current) are listed in signoff/pending as
+not built. A packed floorplan of the amplifier (59,983 um2 against 154,330 um2) made the extracted
+benches slower and stopped the code sweep, so the spread one is kept (layout notes).
 
 ## Results
 

@@ -108,8 +108,14 @@ points of the grid (loop bench, nominal devices); the worst point is given.
 The remaining 10 degrees need the gate node's impedance lowered in the middle of the range
 without a slow doublet. A source-follower buffer between the amplifier and the pass gate was
 reviewed on paper and is not built, because it cannot bring the gate down to 0.8 V at slow_cold
-and 2.5 V (design review, Proposed gate buffer). The review points to a gate RC with a time
-constant of 1 us or less, or a buffer that does not shift the level up. The row stays pending.
+and 2.5 V (design review, Proposed gate buffer). A gate RC with a time constant of 1 us or less
+was run again on the second cut (rz 200 to 400 kOhm, cz 10 to 20 pF, Cc 5 pF): 24.6 to 28.9 degrees at
+300 nF and 10 uA at slow_cold, because its zero then lies above the crossovers that need it.
+
+The third cut (loop notes, Third cut) takes attempt 1's series RC again, at 400 kOhm and 70 pF,
+with the second cut's bias, so the doublet's tail is less than half of attempt 1's, and a switch that
+keeps cz on the gate while the start-up moves the gate. With 3 kOhm in series with Cc it meets
+the margin over the 216 values with the extracted amplifier.
 
 ## Settling after done
 

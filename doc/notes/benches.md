@@ -108,3 +108,26 @@ en and settling times of 49.9 us and 37.6 us, with the five strobes within 0.1 m
 the divider's 2 uA pulls vout back after the search sink turns off, so vout is still moving there
 and small numerical differences show. Not fixed; noload_trim_error holds with margin, and the
 settling row is judged at 1 mA.
+
+## Clock-edge charge spiked at one falling edge
+
+The benches that run the controller draw its clock-edge charge from vout. It was written as
+`i = 0.375p * abs(ddt(v(clk)))` in a B source. In a start-up at slow_cold with no load (third cut,
+schematic, a copy of the deck with the source's current saved) that expression returned 53 mA for
+0.4 ns at one falling edge, about 23 pC where 0.45 pC was due. vout fell by 0.23 V in that step and
+the run ended 3.6% high. Fix: the current is now 0.375 times the current of 1 pF on the clock pin,
+taken through a 0 V source, which the solver integrates like any other capacitor, so each edge
+carries its charge exactly. A first version put the 1 pF on a copy of the pin made by an E source;
+when the clock gate of the iq and trim_hold benches opened, the copy had no capacitance of its own
+to slow the edge, and those runs stopped with "timestep too small" at the switch. The capacitor now
+sits on the pin itself.
+
+## Small-step ring bench
+
+benches/pm_ring.sp starts at one point of the margin grid, adds a tenth of the load in 10 ns and
+prints the rebound over the dip, both against the level at the end of its window. meas keeps seven
+digits, which is 1 uV at 1.2 V, and the dip at 10 uA with 1 uF is about 33 uV, so the deck measures
+an E source that reads vout less 1.2 V in millivolts (the same run read 0.273 through vout itself
+and 0.294 through the difference). The points with small board capacitors ring near 2 MHz and need
+a 5 ns step limit, which the rows set with step_max, and a settle of 10 us instead of 60 us to keep
+them short.

@@ -3,9 +3,73 @@
 The loop is broken at the wire from the amplifier's output to the pass gate (bench loop, Tian's
 double injection), with 100 pF on chip and the board capacitor behind 0.2 Ohm, 1 nH and 20 mOhm.
 
-## Second cut (the design)
+## Third cut: gate lag-lead (the design)
 
-The tables below are from `signoff sim signoff/ambro.toml loop --corner tt,slow_cold,fast_hot`
+The third cut keeps the second cut's amplifier, drawn and extracted as before, and changes the
+network at the pass gate in the pass block (schematic). It meets phase_margin over the 216 values
+with the extracted amplifier.
+
+| Part | Value | Reason |
+|---|---|---|
+| rz, cz | 400 kOhm (rhigh) in series with 70 pF (cap_cmim) from the gate to VIN | from 5.7 kHz to about 70 kHz the gate sees rz instead of its own capacitance |
+| rc | 3 kOhm (rppd) in series with Cc (4 pF) | a zero near 13 MHz lifts the 20 mA points with small board capacitors |
+| Tracking switch | transmission gate across rz, on while good is low and for about 2.8 us after it rises (2 MOhm, 2 pF and two inverters) | cz follows the gate while its DC level moves at start-up, so the search never reads the network's slow tail |
+
+With the network the gate impedance is Ro against CG and rz + 1/(s cz) in parallel. The gate's own
+pole moves down to fg = 1/(2 pi Ro (CG + cz)), about 0.74 kHz, and the network adds a zero at
+fzl = 1/(2 pi rz cz) = 5.7 kHz and a pole at fzh = 1/(2 pi rz CG), 70 to 76 kHz. Where the
+board capacitor's pole is dominant the margin becomes
+
+    PM = 90 - atan(fc / fg) + atan(fc / fzl) - atan(fc / fzh) + atan(fc / fz) + lead(fc)
+
+| Point | Crossover (loop bench) | Margin, hand | Margin, loop bench (nominal, extracted) | Second cut |
+|---|---|---|---|---|
+| slow_cold, 30 nF, 10 uA | 53 kHz | 73.5 deg | 61.2 deg | 24.3 deg |
+| slow_cold, 300 nF, 200 uA | 51 kHz | 71.5 deg | 61.4 deg | 25.4 deg |
+| slow_cold, 600 nF, 200 uA | 28 kHz | 73.4 deg | 70.2 deg | 26.4 deg |
+| tt, 1 uF, 10 uA | 2.6 kHz | 40.0 deg | 39.8 deg | 59.3 deg |
+
+The hand formula is about 10 degrees high near 50 kHz, where rz at the wcs corner and the Cc path
+are left out, and close at 2.6 kHz. The cost moves to the points whose crossover lies below fzl:
+at 1 uF and 10 uA the loop crosses near 2.6 kHz, where the network still has the lower gate pole
+and not yet its zero. A larger cz lowers fzl and lifts that point, and a smaller rz lifts the points
+near 200 kHz (3 nF at 10 uA, 30 nF at 200 uA). The values above were chosen over the 72 nominal
+points of the extracted grid (`signoff sim signoff/ambro.toml loop`, `--at` over the grid):
+
+| rz, cz, rc | Worst nominal point, extracted |
+|---|---|
+| 400 kOhm, 50 pF, none (Cc 5.5 pF) | 37.6 deg (tt, 1 uF, 10 uA) |
+| 500 kOhm, 50 pF, 3 kOhm | 37.2 deg (slow_cold, 3 nF, 10 uA) |
+| 400 kOhm, 70 pF, 3 kOhm (Cc 5 pF) | 39.0 deg (tt, 1 uF, 10 uA) |
+| 400 kOhm, 70 pF, 3 kOhm (Cc 4 pF, the design) | 39.5 deg (tt, 1 uF, 10 uA) |
+| 400 kOhm, 70 pF, 5 kOhm | 35.4 deg (fast_hot, none, 20 mA) |
+
+### The slow tail
+
+The network is a pole-zero doublet. Whenever the gate's DC level moves, the amplifier supplies
+dVg / rz until cz has followed, which needs dVg / (beta Gm rz) at vout, about 26 mV for every volt
+of gate move, decaying with rz cz = 28 us. The gate moves by up to 1.2 V between 10 uA and 20 mA,
+so vout sags by up to 2% after a full load step and recovers with that time constant. Load
+regulation at DC is unchanged, since cz carries no DC current, and the undershoot and overshoot
+rows hold (the overshoot is read against the level 19 us after the first step, inside the tail).
+
+At start-up the gate falls from VIN by 0.6 to 1.7 V. Without the tracking switch the search read a
+drifting vout: pretrim error 2.05% instead of 1.04% at tt and 1 mA, and code 18 with 0.39% to 0.50%
+at the three corners, where the second cut lands on 16. The switch keeps cz on the gate until vout
+is good, while the amplifier still slews at its large-error current, and for the 2.8 us after it,
+so that a restart with vout still above 1.0 V (en low for 1 us at no load) also lets cz follow.
+That restart, run at tt on the schematic, ended on code 16 with vout at 1.2008 V 85 us later. At
+done, with no load, the search sink's 100 uA stops and the gate rises by about 0.2 V, so vout
+stands about 0.5% high 5 us later at fast_hot and returns within the time constant.
+
+A first version kept the switch on for the whole search. It passed the transistor start-ups at
+100 pF, but in the controller's bench around the model the 1 uF case (slow_trim) overshot to
+1.97 V at start-up, because 70 pF on the gate slowed its return toward VIN, and ended on code 15.
+The timer after good replaced it.
+
+## Second cut
+
+The second cut had no gate network. The tables below are from `signoff sim signoff/ambro.toml loop --corner tt,slow_cold,fast_hot`
 with the specification's three samples on the schematic of the second-cut amplifier (Cc 4 pF,
 lead capacitor 10 pF): the lowest margin of three samples and the crossover of the lowest sample.
 The worst point was 24.3 degrees at slow_cold with 30 nF and 10 uA.
@@ -89,6 +153,8 @@ schematic over the 24 points of the grid at slow_cold (nominal devices).
 | Larger alpha (Rn 15 kOhm, Rp 8 kOhm) | fz 255 kHz, 33 deg | 21.6 deg at 1 nF and 200 uA |
 | Gate stage: NMOS common source with a 1:88 sense copy of the pass as its load | no integrator at the gate | -134 deg at 20 mA with no board capacitor (Cc 4 pF kept) |
 | Main path's Gm cut to 0.37 of its value against C1 and C2 | fz 159 kHz, fc 40 kHz, 37 deg | 37.7 deg at 1 uF and 200 uA (attempted third cut) |
+| Gate lag-lead, 500 kOhm and 50 pF from the gate to VIN (ideal elements, Cc 4 pF) | fzl 6.4 kHz, fzh 58 kHz, 63 deg | 35.2 deg at 3 nF and 20 mA (33.9 deg at tt), where it adds nothing; the third cut with rc on Cc |
+| Added main-path current of 400 uS above 150 kHz (ideal high-pass transconductor into out) | fz moves up above 150 kHz | 12.1 deg at 3 nF and 200 uA |
 
 The gate stage removes the gate integrator, and the large-capacitor end reaches 70 to 100
 degrees, but C1 and C2 then close a loop through out, the stage and the pass device whose

@@ -18,8 +18,16 @@ time, or STEP_NS/4 where a slow run sets STEP_NS).
 | C1 and Rn | v1 = vout - nr | C1 dv1/dt = (nr - nr_rest)/Rn - dI_MyN |
 | C2 and Rp | v2 = vout - ps | C2 dv2/dt = dI_MyP + (ps - ps_rest)/Rp |
 | Class-AB output | | dI_MyN = I_MyN(VGS_rest - (nr - nr_rest)) - I_MyN(VGS_rest), dI_MyP likewise with VSG_rest + (ps - ps_rest) |
-| Gate and output | gate, vout | Cg dgate/dt + Cm (dgate/dt - dvout/dt) = i_main + dI_MyP - dI_MyN; Cout dvout/dt + Cm (dvout/dt - dgate/dt) = I_pass - iload - vout/R_div - i_sink - i1 - i2 |
+| Gate lag-lead | v_lag | cz dv_lag/dt = i_lag = (gate - v_lag) / rz, or / R_track while the switch is on |
+| Cc with rc | v_cc = gate - miller | Cc dv_cc/dt = i_cc = (gate - vout - v_cc) / rc |
+| Gate and output | gate, vout | Cg dgate/dt + Cm (dgate/dt - dvout/dt) = i_main + dI_MyP - dI_MyN - i_lag - i_cc; Cout dvout/dt + Cm (dvout/dt - dgate/dt) = I_pass - iload - vout/R_div - i_sink - i1 - i2 + i_cc |
 | Board | v_board | Cout = C_CHIP + C_BOARD, vout = v_board + R_BOARD C_BOARD dv_board/dt |
+
+Cm is the gate-to-vout capacitance of the pass block less Cc, which has its own branch. The pass
+run reads that capacitance at 1 MHz, where rc lowers Cc's share by 1 / (1 + (w rc Cc)^2), so the
+same factor is taken off. The tracking switch is on until vout is good and for 2.8 us after, with
+an on-resistance R_track of 5 kOhm (2 to 8 kOhm over the gate's range at tt, from an operating-point
+run of the two devices).
 
 I_ota is the amplifier's static output current against its input error, read at the two gate
 voltages where the pass device carries 20 mA and 10 uA and interpolated between them, so it holds
@@ -49,7 +57,7 @@ netlists that signoff hands it (the extracted amplifier where the configuration 
 |---|---|---|
 | pass | benches/model/pass.sp | drain current against VSG in 10 mV steps, vout at 1.2 V; gate capacitance to VIN and to vout at 1 MHz in 0.3 V steps |
 | ota | benches/model/ota.sp, with the bias block | output current against fb - ref from -200 to 200 mV at the two gate voltages; the main path's -3 dB frequency; the output node's capacitance; nr, ps, da, dl and fr at rest |
-| elements | typed from the amplifier's own netlist | C1, C2, Rn and Rp set alone; MyN and MyP swept alone at their rest drain voltages |
+| elements | typed from the amplifier's and the pass block's own netlists | C1, C2, Rn, Rp, rz, cz, Cc and rc set alone; MyN and MyP swept alone at their rest drain voltages |
 | divider | benches/model/divider.sp, with the lead capacitor and the mux | fb at each of the 32 codes, the fixed tap, the divider current, the lead and the fixed-tap pole at code 16 |
 
 The element run picks its devices from the amplifier's netlist by their nets (C1 between nr and
@@ -99,3 +107,11 @@ model_undershoot. The transistors fall by 2.4 V on the same step.
   tables, looked up by one index, brought 100 us to about 18 s.
 - In the first fault run the gate was driven below ground and vout rose past VIN without bound,
   because the pass table had no drain-voltage term. The rails and the fall-off near VIN fixed it.
+- A check that Cc lies below the pass block's gate-to-vout capacitance stopped the planted fault's
+  run: with 88 um the pass device's own share is about 0.02 pF, less than the 0.02 pF by which rc
+  lowers Cc's share at 1 MHz. The check was replaced by taking that factor off, with the difference
+  held at zero or above.
+- With the tracking switch on for the whole search, the controller's bench failed two of its twelve
+  cases on the typical values: 70 pF on the gate slowed the 1 uF start-up (slow_board) into a 1.97 V
+  peak and code 15, and the 10 uA search (load_step) ended on code 11. Releasing the switch 2.8 us
+  after vout good (loop notes, The slow tail) passes all twelve.
