@@ -67,105 +67,107 @@ benches slower and stopped the code sweep, so the spread one is kept (layout not
 
 ## Results
 
-Run E is `.ci/run` on a clean clone of commit c4b0385, with an empty HOME. Its circuits, decks and
-model are those of run D (commit 769cc61), and every figure below is from run E. Every bench that
-holds the error amplifier simulates its extracted layout; the other blocks are schematics with the kit's
-junction areas and estimated wire loads. Figures are the worst case over the row's corners and
-mismatch samples.
+Run G is `.ci/run` on a clean clone of commit 3cabad4, with an empty HOME, on 8 cores. Every
+figure below is from run G. Every bench that holds the error amplifier simulates its extracted
+layout; the other blocks are schematics with the kit's junction areas and estimated wire loads.
+Figures are the worst case over the row's corners and mismatch samples.
 
 | Row | Limit | Figure (worst) | Where | Status |
 |---|---|---|---|---|
-| vout_typical | at most 1% | 0.143% | tt | met |
-| vout_corners | at most 1% | 0.2225% | slow_cold | met |
-| trim_error | at most 1% | 0.551% | fast_hot, sample 3 (30 runs) | met |
+| vout_typical | at most 1% | 0.132% | tt | met |
+| vout_corners | at most 1% | 0.239% | slow_cold | met |
+| trim_error | at most 1% | 0.451% | fast_hot, sample 5 (30 runs) | met |
 | vout_noload | at most 1% | 0.279% | fast_hot | met |
-| settle_time | at most 50 us | 47.1 us | fast_hot, sample 3 | met |
-| undershoot | at most 200 mV | 141.9 mV | fast_hot, sample 3 | met |
-| overshoot | at most 200 mV | 138.3 mV | fast_hot, sample 3 | met |
-| phase_margin | at least 35 deg | 24.3 deg | slow_cold, 30 nF, 10 uA | pending (117 of 216 points met) |
+| settle_time | at most 50 us | 42.5 us | slow_cold, sample 1 | met |
+| undershoot | at most 200 mV | 124.4 mV | fast_hot, sample 3 | met |
+| overshoot | at most 200 mV | 162.9 mV | fast_hot, sample 3 | met |
+| phase_margin | at least 35 deg | 38.7 deg | tt, 1 uF, 10 uA, sample 3 | met (216 of 216 values) |
 | bias_startup | at most 10 us | 0.86 us | slow_cold | met |
-| line_regulation | at most 0.5% | 0.035% | slow_cold, sample 5 | met |
-| psrr | at least 40 dB | 44.3 dB | slow_cold, sample 2 | met |
+| line_regulation | at most 0.5% | 0.046% | slow_cold, sample 5 | met |
+| psrr | at least 40 dB | 44.2 dB | slow_cold, sample 2 | met |
 | iq | at most 40 uA | 29.8 uA | tt, sample 4 | met |
 | iq_stretch (stretch) | at most 20 uA | 29.8 uA | tt, sample 4 | missed, gates nothing |
-| undershoot_stretch (stretch) | at most 120 mV | 141.9 mV | fast_hot, sample 3 | missed, gates nothing |
-| model_agreement | at most 20% | 3.31% | fast_hot (model against extracted ota) | met |
+| undershoot_stretch (stretch) | at most 120 mV | 124.4 mV | fast_hot, sample 3 | missed, gates nothing |
+| model_agreement | at most 20% | 2.58% | fast_hot (model against extracted ota) | met |
 | logic_bench | 0 failed cases | 0 | controller bench around the model | met |
 | logic_reset | 0 unknown outputs | 0 | reset test in Icarus | met |
 | flow_violations | 0 | 0 | routed controller, stock flow | met |
 | flow_setup_slow, flow_setup_fast | at least 0 ns | 149.16 ns, 149.66 ns | slow, fast Liberty, 5% derate | met |
 | flow_hold_slow, flow_hold_fast | at least 0 ns | 0.361 ns, 0.159 ns | slow, fast Liberty, 5% derate | met |
+| ring_1u_10u, ring_1n_200u, ring_30n_200u (own) | at most 0.35 | 0.294, 0.010, 0.140 | tt 1 uF 10 uA; slow_cold 1 nF and 30 nF, 200 uA | met |
 | code_nominal (own) | 16 | 16 | tt | met |
-| trim_half_step (own) | at most 0.2% | 0.143% | tt | met |
-| noload_trim_error (own) | at most 1% | 0.018% | tt, no load | met |
+| trim_half_step (own) | at most 0.2% | 0.132% | tt | met |
+| noload_trim_error (own) | at most 1% | 0.188% | tt, no load | met |
 | startup_peak (own) | at most 1.32 V | 1.235 V | fast_hot | met |
-| vout_at_reset (own) | at least 1 V | 1.068 V | slow_cold | met |
+| vout_at_reset (own) | at least 1 V | 1.073 V | slow_cold | met |
 | trim_kept (own) | 1 | 1 | all 3 corners | met |
-| ramp_peak (own) | at most 1.32 V | 1.234 V | tt, 1 us ramp | met |
-| ramp_trim_error (own) | at most 1% | 0.467% | tt, 100 us ramp | met |
+| ramp_peak (own) | at most 1.32 V | 1.233 V | tt, 1 us ramp | met |
+| ramp_trim_error (own) | at most 1% | 0.282% | tt, 100 us ramp | met |
 | cmp_trip_up (own) | within 1 mV | +0.125 mV | tt | met |
 | cmp_trip_down (own) | within 1 mV | -0.125 mV | tt | met |
 | code_static (own) | 16 | 16 | tt | met |
 | code_monotonic (own) | no step down | 0 | tt | met |
 | fix_ratio (own) | within 0.05% | -0.0044% | tt | met |
-| model_undershoot (own) | at most 200 mV | 144.5 mV | fast_hot, model | met |
-| model_overshoot (own) | at most 200 mV | 145.1 mV | fast_hot, model | met |
-| drive_sink (own) | at least 200 uA | 8.96 uA | slow_cold | pending |
-| drive_source (own) | at least 200 uA | 7.39 uA | slow_cold | pending |
+| model_undershoot (own) | at most 200 mV | 125.3 mV | fast_hot, model | met |
+| model_overshoot (own) | at most 200 mV | 170.7 mV | fast_hot, model | met |
+| drive_sink (own) | at least 200 uA | 8.75 uA | slow_cold | pending |
+| drive_source (own) | at least 200 uA | 7.29 uA | slow_cold | pending |
 | ota_iq (own, amplifier alone, signoff/ota.toml) | at most 8 uA | 25.2 uA | tt | pending |
 
 The amplifier's layout passes the kit's DRC deck and LVS in the same run (signoff/ota.toml), and
 the four planted faults are caught: the cut bias start-up by bias_startup, the pass device's width
-short of a digit by the model's own undershoot row (1210 mV at fast_hot), the trim latches' load
-sense inverted by logic_bench (12 failed cases), and the narrowed Metal3 track pitch by our rule
-script. Over the 30 start-up samples the trimmed error has a mean of 0.24%
-and a sigma of 0.15%, so mean plus three sigma is 0.69%. The comparator's offset sigma over 30
-seeds is 1.62 mV at tt and 1.97 mV at fast_hot (`make comparator_seeds`, schematic), over the
-1 mV it was sized for. The margin and crossover at every point of the grid, on the schematic,
-are in the loop notes.
+short of a digit by the model's own undershoot row, the trim latches' load sense inverted by
+logic_bench, and the narrowed Metal3 track pitch by our rule script. Over the 30 start-up samples
+the trimmed error has a sigma of 0.10% to 0.15% by corner, and mean plus three sigma is at most
+0.65%. The comparator's offset sigma over 30 seeds is 1.62 mV at tt and 1.97 mV at fast_hot
+(`make comparator_seeds`, schematic, not run again since the comparator did not change), over the
+1 mV it was sized for. The margin and crossover at every point of the grid are in the loop notes.
 
 ## CI time
 
-Run F is `.ci/run` on a clean clone of commit 8267a99 with an empty HOME, restricted to two cores
-(`taskset -c 0,1`, so signoff ran two jobs). It exited 0 in 1 h 4 min 47 s of wall time with
-126 CPU-minutes (7472 s user, 81 s system, from /usr/bin/time), 55 minutes inside CI's 120-minute
-limit, and ended SIGNOFF OPEN on both configurations with every failure in signoff/pending. Its
-circuits are those of run E, and every figure of the results table came out the same. The same
-circuits on two cores took 1 h 43 min 15 s and 204 CPU-minutes on another day (commit 12505bd), and
-run E took 42 min 37 s and 283 CPU-minutes on 8 cores, so the machine's speed moves these times by
-up to 1.7 times from day to day. The 8-core time of run F's commit was not measured.
+Run G (commit 3cabad4, 8 cores, signoff's default of 8 jobs) exited 0 in 29 min 52 s of wall time
+with 184 CPU-minutes (10,976 s user, 84 s system, from the shell's `time`), while one more
+single-core ngspice run (`make slow_trim`) shared the machine. Both configurations ended SIGNOFF
+OPEN with every failure in signoff/pending. Run G was not repeated on two cores. Run F (commit
+8267a99, the second cut) took 1 h 4 min 47 s and 126 CPU-minutes there, so at the same speed
+run G's 184 CPU-minutes would need roughly 95 minutes on two cores, an estimate from CPU time
+that has not been measured.
 
 Every transient deck ends with `rusage all`, so each run prints its transient time points, which do
 not move with the machine's speed. The table gives, for each bench of signoff/ambro.toml, the runs,
-the sum of their wall times in run F (from each run.sp to its run.log, two jobs at a time) and the
-sum of their time points. The loop and psrr benches are AC runs and the divider bench an operating
-point, so they have none. Run E's seconds (8 cores, 8 jobs at a time) are given for comparison.
+the sum of their wall times in run G (from each run deck to its log, 8 jobs at a time) and the sum
+of their time points, with run F's points for comparison. The loop and psrr benches are AC runs and
+the divider bench an operating point, so they have none.
 
-| Bench | Runs | Seconds, run F | Transient time points, run F | Seconds, run E |
+| Bench | Runs | Seconds, run G | Transient time points, run G | Time points, run F |
 |---|---|---|---|---|
-| startup | 34 | 2992 | 458,109 | 7051 |
-| iq | 8 | 980 | 188,778 | 2237 |
-| load_step | 15 | 618 | 152,467 | 1388 |
-| line | 15 | 613 | 152,349 | 1339 |
-| loop | 216 | 500 | none | 885 |
-| vin_ramp | 4 | 478 | 78,342 | 995 |
-| trim_hold | 3 | 238 | 38,107 | 519 |
-| comparator | 2 | 176 | 207,417 | 386 |
-| model (command) | 3 | 177 | 30,493 (its transistor load step) | not counted |
-| code_sweep | 1 | 133 | 29,708 | 323 |
-| flow (command) | 1 | 120 | none | not counted |
-| logic (command) | 1 | 118 | none | not counted |
-| drive | 3 | 53 | 13,811 | 139 |
-| psrr | 16 | 21 | none | 54 |
-| bias | 3 | 8 | 15,817 | 11 |
-| divider | 3 | 1 | none | 2 |
+| startup | 34 | 5582 | 741,659 | 458,109 |
+| iq | 8 | 1544 | 233,578 | 188,778 |
+| vin_ramp | 4 | 873 | 130,507 | 78,342 |
+| line | 15 | 796 | 152,354 | 152,349 |
+| load_step | 15 | 769 | 152,473 | 152,467 |
+| loop | 216 | 683 | none | none |
+| trim_hold | 3 | 441 | 55,762 | 38,107 |
+| model (command) | 3 | 232 | 30,507 (its transistor load step) | 30,493 |
+| comparator | 2 | 228 | 207,417 | 207,417 |
+| logic (command) | 1 | 188 | none | none |
+| code_sweep | 1 | 166 | 30,065 | 29,708 |
+| flow (command) | 1 | 121 | none | none |
+| pm_ring (new) | 3 | 108 | 19,980 | not run |
+| drive | 3 | 70 | 13,736 | 13,811 |
+| psrr | 16 | 40 | none | none |
+| bias | 3 | 8 | 15,817 | 15,817 |
+| divider | 3 | 2 | none | none |
 
-The whole spec group took 3638 s in run F and its transient runs 1,365,398 time points. The three
-planted faults of signoff/ambro.toml took 199 s (46,050 time points), and signoff/ota.toml, with
-the amplifier's DRC, LVS, extraction and its fault, took under a minute. The startup bench is
-still the largest share (41% of the wall time of the spec group's runs), so a bench added later
-must stay a transient of a few microseconds, and the time points of the whole run must not grow
-without a cut elsewhere.
+The spec group's transient runs took 1,783,855 time points against run F's 1,365,398, 31% more,
+and no cut elsewhere makes up for it. Most of the growth is in the four benches that run the
+controller (startup, iq, vin_ramp, trim_hold): their clock-edge charge is now the current of 1 pF
+on the clock pin, whose 1 ns edge the solver follows at every clock edge, in place of ddt() in a B
+source, which returned a 53 mA spike at one edge (bench notes). A version with 10 kOhm in series
+with the 1 pF cut the start-up at tt from 21,976 to 18,218 points but stopped with a time reversal
+in the Icarus co-simulation, so it was not kept. This growth is open: the next change that touches
+these benches must win the points back. The startup bench is the largest share (47% of the wall
+time of the spec group's runs).
 
 ## Use
 

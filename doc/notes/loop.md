@@ -22,7 +22,7 @@ board capacitor's pole is dominant the margin becomes
 
     PM = 90 - atan(fc / fg) + atan(fc / fzl) - atan(fc / fzh) + atan(fc / fz) + lead(fc)
 
-| Point | Crossover (loop bench) | Margin, hand | Margin, loop bench (nominal, extracted) | Second cut |
+| Point | Crossover (loop bench) | Margin, hand | Margin, loop bench (sizing run, extracted, sample 1) | Second cut |
 |---|---|---|---|---|
 | slow_cold, 30 nF, 10 uA | 53 kHz | 73.5 deg | 61.2 deg | 24.3 deg |
 | slow_cold, 300 nF, 200 uA | 51 kHz | 71.5 deg | 61.4 deg | 25.4 deg |
@@ -39,10 +39,57 @@ points of the extracted grid (`signoff sim signoff/ambro.toml loop`, `--at` over
 | rz, cz, rc | Worst nominal point, extracted |
 |---|---|
 | 400 kOhm, 50 pF, none (Cc 5.5 pF) | 37.6 deg (tt, 1 uF, 10 uA) |
-| 500 kOhm, 50 pF, 3 kOhm | 37.2 deg (slow_cold, 3 nF, 10 uA) |
+| 500 kOhm, 50 pF, 3 kOhm (Cc 5 pF) | 37.2 deg (slow_cold, 3 nF, 10 uA) |
 | 400 kOhm, 70 pF, 3 kOhm (Cc 5 pF) | 39.0 deg (tt, 1 uF, 10 uA) |
 | 400 kOhm, 70 pF, 3 kOhm (Cc 4 pF, the design) | 39.5 deg (tt, 1 uF, 10 uA) |
-| 400 kOhm, 70 pF, 5 kOhm | 35.4 deg (fast_hot, none, 20 mA) |
+| 400 kOhm, 70 pF, 5 kOhm (Cc 4 pF) | 35.4 deg (fast_hot, none, 20 mA) |
+
+### Third cut over the grid
+
+The tables give the lowest margin in degrees of three mismatch samples and the crossover of the
+lowest sample, for every point of the grid at every corner, from CI run G (`.ci/run` on a clean
+clone of commit 3cabad4, extracted amplifier). The worst of the 216 values is 38.74 degrees at tt
+with 1 uF and 10 uA (sample 3), and the next grid point is 40.75 degrees at slow_cold with 30 nF
+and 200 uA.
+
+#### tt, 3.3 V, 27 C
+
+| cext | 10 uA | 200 uA | 20 mA |
+|---|---|---|---|
+| none | 52.6, 1.37 MHz | 58.8, 5.83 MHz | 74.9, 34.15 MHz |
+| 300 pF | 47.8, 687 kHz | 43.6, 3.02 MHz | 72.8, 11.83 MHz |
+| 1 nF | 45.1, 381 kHz | 42.9, 1.74 MHz | 52.8, 7.12 MHz |
+| 3 nF | 46.4, 208 kHz | 46.6, 906 kHz | 42.3, 4.11 MHz |
+| 30 nF | 73.3, 38 kHz | 45.7, 213 kHz | 47.2, 1.10 MHz |
+| 300 nF | 48.6, 5 kHz | 72.1, 39 kHz | 48.9, 248 kHz |
+| 600 nF | 41.5, 3 kHz | 71.4, 19 kHz | 53.5, 164 kHz |
+| 1 uF | 38.7, 3 kHz | 65.6, 12 kHz | 59.8, 120 kHz |
+
+#### slow_cold, 2.5 V, -40 C
+
+| cext | 10 uA | 200 uA | 20 mA |
+|---|---|---|---|
+| none | 52.2, 1.46 MHz | 63.6, 5.55 MHz | 89.4, 29.57 MHz |
+| 300 pF | 46.3, 748 kHz | 44.5, 2.92 MHz | 80.6, 10.40 MHz |
+| 1 nF | 43.1, 400 kHz | 41.0, 1.72 MHz | 58.0, 6.53 MHz |
+| 3 nF | 40.8, 226 kHz | 43.8, 925 kHz | 44.7, 3.80 MHz |
+| 30 nF | 61.1, 54 kHz | 40.8, 219 kHz | 44.5, 1.06 MHz |
+| 300 nF | 61.8, 6 kHz | 61.3, 51 kHz | 45.2, 236 kHz |
+| 600 nF | 51.6, 4 kHz | 70.2, 28 kHz | 47.6, 162 kHz |
+| 1 uF | 45.2, 3 kHz | 72.0, 16 kHz | 52.0, 121 kHz |
+
+#### fast_hot, 3.6 V, 125 C
+
+| cext | 10 uA | 200 uA | 20 mA |
+|---|---|---|---|
+| none | 56.0, 1.17 MHz | 55.8, 5.76 MHz | 73.4, 33.07 MHz |
+| 300 pF | 53.3, 572 kHz | 45.8, 2.91 MHz | 65.1, 12.27 MHz |
+| 1 nF | 55.2, 314 kHz | 48.2, 1.62 MHz | 48.8, 7.32 MHz |
+| 3 nF | 65.5, 156 kHz | 51.8, 808 kHz | 42.4, 4.18 MHz |
+| 30 nF | 65.9, 18 kHz | 59.5, 180 kHz | 51.9, 1.03 MHz |
+| 300 nF | 46.9, 4 kHz | 66.6, 22 kHz | 57.7, 228 kHz |
+| 600 nF | 50.9, 3 kHz | 55.2, 13 kHz | 66.2, 143 kHz |
+| 1 uF | 56.6, 2 kHz | 47.8, 9 kHz | 74.2, 95 kHz |
 
 ### The slow tail
 
@@ -228,10 +275,16 @@ value. Integrating that response, the rebound is 0.350 times the dip at 35 degre
 the rebound over the dip, both against the level at the end of its window, was run with the
 attempt at the three worst points of the table above (slow_cold 1 uF and 600 nF at 200 uA, tt
 3 nF at 20 mA, schematic). It read 0.305, 0.282 and 0.002 against the 0.35 of a 35-degree
-loop. The bench and its rows go in with the cut that meets the margin, so they are not in the
-configuration now. The last point shows almost no rebound: at 20 mA and 3 nF the
+loop. The last point shows almost no rebound: at 20 mA and 3 nF the
 on-chip capacitor takes the fast part of the step and the board branch rings against 1 nH, so
 the load response there does not follow the two-pole picture. A tenth of the load keeps the loop
 linear; a half step gave 0.292 and 0.254 at the first two points, and a run with reltol 1e-6
 gave the same figures as the configuration's 1e-4.
 
+With the third cut the bench and its rows are in the configuration, at the three lowest points of
+the third cut's table: ring_1u_10u (tt, 1 uF, 10 uA, a window of 1.5 ms), ring_1n_200u and
+ring_30n_200u (slow_cold, 1 nF and 30 nF, 200 uA, a 5 ns step limit). They read 0.294, 0.010 and
+0.140 against 0.350 (CI run G, extracted amplifier, nominal devices). At 1 uF and 10 uA the loop
+behaves as a two-pole loop of about 39 degrees (0.289 at 40). The two points at 200 uA ring far less
+than their margins of about 40 degrees suggest, as the 20 mA point did above, because the on-chip
+100 pF takes the fast part of the step.

@@ -73,17 +73,20 @@ names that say which is which, and the errors of the model against the transisto
 
 ## Results
 
-From `signoff sim signoff/ambro.toml model --corner tt,slow_cold,fast_hot --samples 0`, extracted
-amplifier, other blocks schematic, nominal devices:
+From CI run G (third cut), extracted amplifier, other blocks schematic, nominal devices:
 
 | Corner | Undershoot, model | Undershoot, transistors | Error | Overshoot, model | Overshoot, transistors | Error |
 |---|---|---|---|---|---|---|
-| tt | 123.7 mV | 121.8 mV | 1.6% | 137.2 mV | 126.1 mV | 8.8% |
-| slow_cold | 115.5 mV | 113.2 mV | 2.0% | 143.4 mV | 127.4 mV | 12.6% |
-| fast_hot | 144.5 mV | 139.9 mV | 3.3% | 145.1 mV | 134.7 mV | 7.7% |
+| tt | 103.7 mV | 102.9 mV | 0.7% | 148.7 mV | 136.0 mV | 9.4% |
+| slow_cold | 94.0 mV | 93.7 mV | 0.3% | 149.2 mV | 131.7 mV | 13.3% |
+| fast_hot | 125.3 mV | 122.1 mV | 2.6% | 170.7 mV | 158.0 mV | 8.0% |
 
-The model's trim ended at code 16 at all three corners. One corner takes about 85 s of CPU, of
-which the transistor load step is about 50 s and the model about 20 s.
+The model's trim ended at code 16 at all three corners. Before the gate network was added to the
+model, its undershoot stayed near the second cut's 123.6 mV at tt while the transistors read
+102.9 mV, 20.8% apart. The transistors' undershoot fell because 3 kOhm in series with Cc and the
+lag-lead branch act together: with the branch alone they read 120.8 mV at tt, with the resistor
+alone 185.5 mV (extracted amplifier, `signoff sim` of load_step). The model follows once both are
+in it.
 
 The model's overshoot is 8% to 13% high. We think the main path's single pole overstates its
 delay on the way back, but this has not been looked at further because no row binds it.
