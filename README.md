@@ -51,8 +51,9 @@ the model and a reset test in Icarus (logic notes), and goes through the kit's s
 The third cut keeps the second cut's amplifier and changes the pass gate's network: 400 kOhm and
 70 pF from the gate to VIN, switched onto the gate until shortly after vout is good, and 3 kOhm in
 series with Cc (loop notes, Third cut). It meets phase_margin over the 216 values with the
-extracted amplifier, and its cost is a slow tail after a large load step, up to 2% of vout with a
-time constant of 28 us. Every locked row is met. The plan's gate-drive rows, the amplifier's own
+extracted amplifier. Its cost is a slow tail after a large load step: after 10 uA to 20 mA at tt
+vout stands about 3% low 1 us after the edge and 1.5% low 19 us after it, recovering with a time
+constant of about 28 us (datasheet, Recovery after a load step). Every locked row is met. The plan's gate-drive rows, the amplifier's own
 8 uA budget and the comparator's offset spread over 30 seeds are missed, and so is a drawn
 amplifier of half today's area. Each stands in signoff/pending, which CI prints, with its best
 figure and its recorded attempts.

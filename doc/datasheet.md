@@ -144,8 +144,12 @@ resonates near 500 MHz, far above the loop.
 
 ### Recorded runs outside CI
 
-These runs are too long for CI. Both are on the schematic, the start-up with the second-cut
-amplifier, and use nominal devices unless samples are named.
+These runs are too long for CI. Both are on the schematic and use nominal devices unless samples
+are named. The start-up figures below are from the second cut. On the third cut, `make slow_trim`
+at tt was first stopped by its own 45-minute time-out while two CI runs shared the machine, and its
+second run had not finished when this table was written, so the third cut has no recorded 1 uF
+start-up yet. The controller's bench around the model runs the same case (slow_board) and lands on
+code 16.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -190,10 +194,10 @@ after en rises at 1.05 us:
 | Event | Time from t = 0 |
 |---|---|
 | ready rises | 3.88 us |
-| rst_n released | 7.70 us |
-| trim_done asserted | 34.60 us |
+| rst_n released | 8.56 us |
+| trim_done asserted | 35.10 us |
 
-The final code there is 16 with an output error of 0.143%.
+The final code there is 16 with an output error of 0.132%.
 
 ## Stability range
 
@@ -225,7 +229,8 @@ rebounds by 0.294 of its dip (row ring_1u_10u), close to the 0.289 of a 40-degre
 The pass gate carries a lag-lead network (400 kOhm and 70 pF to VIN) that holds the phase margin
 where a board capacitor's pole meets the gate's. It draws current whenever the gate's level moves,
 so after a large load step vout first takes the fast excursion of the table and then a slow tail
-that decays with about 28 us. In the load-step bench, 19 us after the step from 10 uA to 20 mA,
+that decays with about 28 us. At tt (load-step plot below) vout stands about 3% low 1 us after the
+10 uA to 20 mA edge, and about 1.7% high 3 us after the return to 10 uA. In the load-step bench, 19 us after the step from 10 uA to 20 mA,
 vout stands at 1.163 to 1.190 V over the three corners and five mismatch samples (CI run G,
 extracted amplifier), against 1.195 V before it. Load regulation at DC is unchanged. The network
 is switched onto the gate until shortly after vout is good, so the trim does not see the tail.
@@ -248,14 +253,14 @@ limit applies to 100 pF only.
 
 ## Plots
 
-The plots are drawn by `make plots`, which runs tools/plots.py on the design of commit ec78024. Its netlists, layout script, decks and model are those of commit c4b0385, so the plots were not drawn again for run E.
+The plots are drawn by `make plots`, which runs tools/plots.py, on the circuits, decks and model of commit 3cabad4 (run G).
 Each plot starts its own `signoff sim` run with nominal devices. The waveforms come from a copy of
 the run deck that signoff leaves in the run folder, with a wrdata line added to its control block.
 Wall times are in the plot notes.
 
 ![Load step](plots/load_step.png)
 
-Load step at tt (`signoff sim signoff/ambro.toml load_step --corner tt --samples 0`, commit ec78024,
+Load step at tt (`signoff sim signoff/ambro.toml load_step --corner tt --samples 0`, commit 3cabad4,
 extracted ota), vout and the pass gate, with the model's vout from the model bench at tt
 (`signoff sim signoff/ambro.toml model --corner tt --samples 0`, same commit, parameters from block
 runs on the extracted ota). The model applies the step 60 us after en, once its own trim is done,
@@ -268,19 +273,20 @@ on for 1 us, before the step.
 Phase margin over the grid of load current and board capacitance at the three corners, read from
 the figures that the loop bench prints (`signoff sim signoff/ambro.toml loop --corner
 tt,slow_cold,fast_hot --samples 0 --at iload=10u,200u,20m --at cext=1f,300p,1n,3n,30n,300n,600n,1u`,
-commit ec78024, extracted ota, nominal devices). 33 of the 72 points lie below 35 degrees.
+commit 3cabad4, extracted ota, nominal devices). None of the 72 points lies below 35 degrees, and
+the lowest is 39.46 degrees at tt with 1 uF and 10 uA.
 
 ![PSRR](plots/psrr.png)
 
 PSRR at tt, 20 mA, 100 pF (`signoff sim signoff/ambro.toml psrr --corner tt --samples 0`,
-commit ec78024, extracted ota). The copy of the deck sweeps 10 Hz to 100 MHz with the loop closed, wider than the
+commit 3cabad4, extracted ota). The copy of the deck sweeps 10 Hz to 100 MHz with the loop closed, wider than the
 bench's own 1 kHz to 100 kHz, and the plot checks that its 10 kHz point agrees with the bench's
 figure within 0.1 dB.
 
 ![Start-up and trim](plots/startup.png)
 
 Start-up and trim at tt, 1 mA, 100 pF (`signoff sim signoff/ambro.toml startup --corner tt
---samples 0 --at load_ma=1`, commit ec78024, extracted ota): en and ready, vout, rst_n and trim_done, and the
+--samples 0 --at load_ma=1`, commit 3cabad4, extracted ota): en and ready, vout, rst_n and trim_done, and the
 code decoded from trim_code[4:0].
 
 ![Error amplifier layout](ota_layout.png)

@@ -95,8 +95,10 @@ and 200 uA.
 
 The network is a pole-zero doublet. Whenever the gate's DC level moves, the amplifier supplies
 dVg / rz until cz has followed, which needs dVg / (beta Gm rz) at vout, about 26 mV for every volt
-of gate move, decaying with rz cz = 28 us. The gate moves by up to 1.2 V between 10 uA and 20 mA,
-so vout sags by up to 2% after a full load step and recovers with that time constant. Load
+of gate move, decaying with rz cz = 28 us. The gate moves by about 1.0 V between 10 uA and 20 mA
+at tt. In the load-step plot run (tt, extracted amplifier) vout stands 35 mV (3%) low 1 us after
+the edge, more than the linear figure because the main path is near its limit there, and 18 mV
+(1.5%) low 19 us after it. Load
 regulation at DC is unchanged, since cz carries no DC current, and the undershoot and overshoot
 rows hold (the overshoot is read against the level 19 us after the first step, inside the tail).
 
@@ -288,3 +290,9 @@ ring_30n_200u (slow_cold, 1 nF and 30 nF, 200 uA, a 5 ns step limit). They read 
 behaves as a two-pole loop of about 39 degrees (0.289 at 40). The two points at 200 uA ring far less
 than their margins of about 40 degrees suggest, as the 20 mA point did above, because the on-chip
 100 pF takes the fast part of the step.
+
+The three points were taken from the sizing run's table, where slow_cold with 1 nF and 200 uA read
+40.3 degrees and slow_cold with 3 nF and 10 uA 40.7. In run G the order of those two is reversed
+(40.97 and 40.76 degrees), so the third lowest point of run G's table, 3 nF and 10 uA, has no row.
+The bench at that point, run once by hand on commit 3cabad4 (slow_cold, extracted amplifier, nominal
+devices, the same settle, window and step limit), read 0.136.

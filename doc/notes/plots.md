@@ -9,20 +9,21 @@ installs it into a venv under build/plots/.
 
 ## Wall times
 
-The last `make plots`, on a clean clone of commit ec78024, took 571 s in all on a machine with 8
-cores of which the script used at most 2, while other runs shared the machine. Each line is one
-step, as the script logs it in build/plots/times.txt.
+The last `make plots`, on the circuits of commit 3cabad4 in the working checkout, took 548 s for
+its eight steps on a machine with 8 cores, of which the script used at most 2, while a single-core
+`make slow_trim` shared the machine. Each line is one step, as the script logs it in
+build/plots/times.txt.
 
 | Step | Seconds |
 |---|---|
-| `signoff sim` load_step at tt | 54 |
-| ngspice on the copy of the load_step deck | 60 |
-| `signoff sim` model at tt | 93 |
-| `signoff sim` loop at three corners, 72 points, `-j 2` | 120 |
+| `signoff sim` load_step at tt | 51 |
+| ngspice on the copy of the load_step deck | 47 |
+| `signoff sim` model at tt | 72 |
+| `signoff sim` loop at three corners, 72 points, `-j 2` | 100 |
 | `signoff sim` psrr at tt | 4 |
 | ngspice on the copy of the psrr deck | 3 |
-| `signoff sim` startup at tt, 1 mA | 121 |
-| ngspice on the copy of the startup deck | 112 |
+| `signoff sim` startup at tt, 1 mA | 135 |
+| ngspice on the copy of the startup deck | 136 |
 
 ## Figures of the plot runs
 
@@ -30,11 +31,11 @@ These runs hold nominal devices, so they differ from the CI run's worst cases wi
 
 | Plot run | Figure |
 |---|---|
-| load_step at tt | undershoot 121.8 mV, overshoot 126.1 mV |
-| model at tt | model: undershoot 123.7 mV, overshoot 137.2 mV; transistors: 121.8 mV and 126.1 mV |
-| loop at three corners, 72 points | 33 points below 35 degrees, lowest 24.39 degrees at slow_cold with 30 nF and 10 uA |
-| psrr at tt | 47.04 dB at 10 kHz |
-| startup at tt, 1 mA | ready at 3.88 us, rst_n at 7.70 us, trim_done at 34.60 us, code 16, error 0.143% |
+| load_step at tt | undershoot 102.9 mV, overshoot 136.0 mV |
+| model at tt | model: undershoot 103.7 mV, overshoot 148.7 mV; transistors: 102.9 mV and 136.0 mV |
+| loop at three corners, 72 points | no point below 35 degrees, lowest 39.46 degrees at tt with 1 uF and 10 uA |
+| psrr at tt | within 0.1 dB of the bench's own 10 kHz figure (the script's check) |
+| startup at tt, 1 mA | ready at 3.88 us, rst_n at 8.56 us, trim_done at 35.10 us, code 16, error 0.132% |
 
 ## Notes
 
