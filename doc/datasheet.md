@@ -146,9 +146,9 @@ resonates near 500 MHz, far above the loop.
 
 These runs are too long for CI. Both are on the schematic and use nominal devices unless samples
 are named. The start-up figures below are from the second cut. On the third cut, `make slow_trim`
-at tt was first stopped by its own 45-minute time-out while two CI runs shared the machine, and its
-second run had not finished when this table was written, so the third cut has no recorded 1 uF
-start-up yet. The controller's bench around the model runs the same case (slow_board) and lands on
+at tt stopped twice at its own 45-minute time-out (wall 2702 s each), once while two CI runs shared
+the machine and once beside `make plots` only, where the second cut had finished in 18 minutes.
+So the third cut has no recorded 1 uF start-up yet. The controller's bench around the model runs the same case (slow_board) and lands on
 code 16.
 
 | Figure | Value | Run |

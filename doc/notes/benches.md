@@ -131,3 +131,13 @@ an E source that reads vout less 1.2 V in millivolts (the same run read 0.273 th
 and 0.294 through the difference). The points with small board capacitors ring near 2 MHz and need
 a 5 ns step limit, which the rows set with step_max, and a settle of 10 us instead of 60 us to keep
 them short.
+
+## The 1 uF start-up no longer finishes in 45 minutes
+
+`make slow_trim` (2.6 ms of transient at tt with 1 uF and slow_trim high) took 18 minutes on one
+core with the second cut. On the third cut it stopped at the configuration's 45-minute time-out
+twice: once while two CI runs shared the machine, and once with only `make plots` beside it. The
+clock-pin capacitor of the edge charge adds about 60% of time points to the start-up at 100 pF
+(bench start-up at tt, 21,976 points against about 13,500 in CI run F), and the 2.6 ms run has
+5,000 clock edges. The run is not in CI and stays unrecorded for the third cut until the edge
+charge is made cheaper.
