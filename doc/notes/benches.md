@@ -138,6 +138,6 @@ them short.
 core with the second cut. On the third cut it stopped at the configuration's 45-minute time-out
 twice: once while two CI runs shared the machine, and once with only `make plots` beside it. The
 clock-pin capacitor of the edge charge adds about 60% of time points to the start-up at 100 pF
-(bench start-up at tt, 21,976 points against about 13,500 in CI run F), and the 2.6 ms run has
-5,000 clock edges. The run is not in CI and stays unrecorded for the third cut until the edge
+(the startup bench's 34 runs took 741,659 points in CI run G against 458,109 in CI run F), and the
+2.6 ms run has more than 10,000 clock edges. The run is not in CI and stays unrecorded for the third cut until the edge
 charge is made cheaper.
