@@ -63,6 +63,7 @@ module ambro_model #(
 
   // gate lag-lead: rz from the gate to cz, which returns to VIN; Cc in series with rc
   real lag_r, lag_c, miller_c, miller_r;
+  real miller_table_share;  // Cc as the 1 MHz gate-to-vout table holds it
 
   // divider: feedback factor of each code, fixed tap, lead across the upper run
   real beta_code[32];
@@ -267,6 +268,8 @@ module ambro_model #(
     take_logarithm(PASS);
     take_logarithm(MYN);
     take_logarithm(MYP);
+    // rc lowers Cc's share of the 1 MHz table by 1 / (1 + (w rc Cc)^2).
+    miller_table_share = miller_c / (1.0 + (2.0 * PI * 1e6 * miller_r * miller_c) ** 2);
     vout = 0.0;
     fix = 0.0;
     board_volts = 0.0;
@@ -384,9 +387,8 @@ module ambro_model #(
       // The table is taken with vout at 1.2 V; near VIN the device leaves saturation.
       pass_current = device_current(PASS, vsg) * $tanh((vin - vout) / 0.2);
       c_gate = interpolate(CAP_GATE, vsg) + ota_cout;
-      // Cc leaves the joint solution and carries its own current through rc. The
-      // table was taken at 1 MHz, where rc lowers Cc's share by 1 / (1 + (w rc Cc)^2).
-      c_miller = interpolate(CAP_MILLER, vsg) - miller_c / (1.0 + (2.0 * PI * 1e6 * miller_r * miller_c) ** 2);
+      // Cc leaves the joint solution and carries its own current through rc.
+      c_miller = interpolate(CAP_MILLER, vsg) - miller_table_share;
       if (c_miller < 0.0) c_miller = 0.0;
       cc_current = (gate - vout - cc_volts) / miller_r;
 
