@@ -94,12 +94,12 @@ comparator_seeds: all
 	  echo "exit $$? wall $$(( $$(date +%s) - start )) s"; } 2>&1 | tee build/runs/comparator_seeds.log; \
 	tail -n 1 build/runs/comparator_seeds.log | grep -q "^exit 0 "
 
-# One run at tt with nominal devices, 2.6 ms of transient, about 18 minutes on
-# one core.
+# Two runs at tt with nominal devices, at 1 mA and at 10 uA, 2.6 ms of transient
+# each.
 slow_trim: all
 	@mkdir -p build/runs
 	@start=$$(date +%s); \
-	{ signoff sim benches/slow_trim.toml slow_trim --corner tt --samples 0 -j 1 --out build/runs/slow_trim; \
+	{ signoff sim benches/slow_trim.toml slow_trim --corner tt --samples 0 -j 2 --out build/runs/slow_trim; \
 	  echo "exit $$? wall $$(( $$(date +%s) - start )) s"; } 2>&1 | tee build/runs/slow_trim.log; \
 	tail -n 1 build/runs/slow_trim.log | grep -q "^exit 0 "
 

@@ -27,15 +27,14 @@ cchip vout 0 100p
 * and it plays no part in a trial that settles over 512 us.
 rtrace vout board 0.2
 resr board esr 20m
-cboard esr 0 1u
+cext esr 0 1u
 
 * CONTROLLER EDGE CHARGE
-* 0.45 pC for each full clock edge, drawn from vout, so it stops with the clock.
-* The current of 1 pF on the pin sets it. ddt() of a node in a B source
-* returned 53 mA for 0.4 ns at one falling edge, 50 times the edge's charge.
-vclk_sense clk clk_sense 0
-cclk_sense clk_sense 0 1p
-bedge vout 0 i = 0.375 * abs(i(vclk_sense))
+* 0.45 pC for each clock edge at 1.2 V, drawn from vout as a 2 ns triangle on
+* the clock's own edges and scaled with vout, the controller's supply. The clock
+* runs through the whole record.
+vedge edge 0 pulse(0 1 0 1n 1n 0 250n)
+bedge vout 0 i = 0.375m * v(edge) * max(v(vout), 0)
 
 * PIN LOADS
 cdone trim_done 0 20f

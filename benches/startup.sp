@@ -2,7 +2,7 @@ AMBRO start-up and trim
 
 .include ../spice/ambro.spice
 
-.param load_ma=1
+.param load_ma=1 cboard=0
 
 * SUPPLY AND PINS
 vvin vin 0 pwl(0 0 0.5u {vdd})
@@ -28,13 +28,21 @@ xdut vin 0 vout vref en clk slow_trim trim_done trim_code0 trim_code1 trim_code2
 rload vout 0 {1.2k / max(load_ma, 1e-6)}
 cload vout 0 100p
 
+* BOARD CAPACITOR
+* Without the 1 nH of the loop bench: with the 100 pF on chip it rings near
+* 500 MHz at every clock edge, and it plays no part in the start-up.
+.if (cboard > 0)
+rtrace vout board 0.2
+resr board esr 20m
+cext esr 0 {cboard}
+.endif
+
 * CONTROLLER EDGE CHARGE
-* 0.45 pC for each full clock edge, drawn from vout, so it stops with the clock.
-* The current of 1 pF on the pin sets it. ddt() of a node in a B source
-* returned 53 mA for 0.4 ns at one falling edge, 50 times the edge's charge.
-vclk_sense clk clk_sense 0
-cclk_sense clk_sense 0 1p
-bedge vout 0 i = 0.375 * abs(i(vclk_sense))
+* 0.45 pC for each clock edge at 1.2 V, drawn from vout as a 2 ns triangle on
+* the clock's own edges and scaled with vout, the controller's supply. The clock
+* runs through the whole record.
+vedge edge 0 pulse(0 1 {clock_start} 1n 1n 0 {clock_half})
+bedge vout 0 i = 0.375m * v(edge) * max(v(vout), 0)
 
 * PIN LOADS
 cdone trim_done 0 20f

@@ -440,10 +440,10 @@ switch released by good alone. The findings and what was done:
        capacitor both at VIN; the gate then falls at least 0.6 V through 400 kOhm, vout stands
        15.6 mV low at the first strobe and decays with 28 us, and the search ends on code 17 or 18.
      - serious
-     - The switch is now released about 2.8 us after good rises (2 MOhm and 2 pF, set at once by
-       good low), so the capacitor follows the gate after a restart too.
-     - Start-up at tt, no load, with en low from 50 to 51 us (schematic, run by hand): code 16,
-       vout 1.2008 V 85 us later. Logic bench cases en_drop and vin_dip around the model.
+     - The switch is released at good, but not before about 2.8 us after ready (2 MOhm and 2 pF,
+       set at once by ready low), so the capacitor follows the gate after a restart too.
+     - Start-up at tt, no load, with en low from 50 to 51 us (pass block on the schematic, run by
+       hand): code 16. Logic bench cases en_drop and vin_dip around the model.
    * - C2
      - The same rule leaves a wake-up without tracking when the board capacitor holds vout above
        1.0 V through the 5 us of bias start and ready: 20 mA and 1 uF at slow_cold leave 44 mV
@@ -464,11 +464,10 @@ switch released by good alone. The findings and what was done:
        the model makes miss the tail, and the transistors' undershoot moved from 141.9 to
        123.6 mV worst through parts that the model lacks.
      - minor
-     - The model carries rz, cz, the switch (5 kOhm on, released 2.8 us after vout good), and Cc
-       with rc as a branch of its own; the pass block's elements come from block runs at each
-       corner.
-     - Row model_agreement at every corner; the controller's bench around the model (all twelve
-       cases).
+     - The model carries rz, cz, the switch (5 kOhm on, released at good but not before 2.8 us
+       after ready), the lag follower, and Cc with rc as a branch of its own; the pass block's
+       elements come from block runs at each corner.
+     - Row model_agreement at every corner; the controller's bench around the model.
    * - C5
      - The tail grows as 1 / Gm, so a third cut that also lowers the main path's Gm to 0.37 would
        triple it (70 mV a volt of gate move).
@@ -482,3 +481,19 @@ over 28 us, PSRR and line regulation (the gate and the capacitor's bottom plate 
 the quiescent current (no DC path), the DC path of the new node through rz in every state, and the
 margin at 1 uF and 10 uA, which the reviewer put near 40 degrees by hand, where the loop bench reads
 39.8 degrees nominal.
+
+A fault of the third cut found in runs after it landed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - With 1 uF or 100 nF at 10 uA, cz on the gate past good let vout reach 1.42 or 1.46 V,
+       trimmed 5% or 19% off.
+     - serious
+     - Release at good, and an NMOS follower on cz.
+     - board_peak, board_trim_error, slow_trim runs, slow_board_light.

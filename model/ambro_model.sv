@@ -32,7 +32,9 @@ module ambro_model #(
   localparam real VOUT_GOOD = 1.0;
   localparam real SINK_CURRENT = 100e-6;
   localparam real TRACK_R = 5e3;  // Ohm, tracking switch on, 2 to 8 kOhm over the gate's range at tt
-  localparam real TRACK_DELAY = 2.8e-6;  // s from vout good to the switch's release
+  localparam real TRACK_DELAY = 2.8e-6;  // s from ready to the switch's earliest release
+  localparam real FOLLOW_VT = 0.83;  // V, lag follower's threshold with its source near 1.5 V at tt
+  localparam real FOLLOW_K = 250e-6;  // A/V^2, lag follower above its threshold at tt
   localparam real PI = 3.14159265358979;
 
   // PARAMETERS
@@ -76,14 +78,14 @@ module ambro_model #(
   real c1_volts;  // vout - nr
   real c2_volts;  // vout - ps
   real main_current;  // A into the gate node from the main path
-  real lead_state;  // fb less its fast share
+  real vout_slow;  // vout behind the lead's time constant
   real board_volts;  // V on the board capacitor
   real fb, nr, ps, fix;
 
   logic ready, vout_good, rst_n, busy, load, cmp, cmp_clk, strobe, done;
   logic [4:0] code, controller_code;
   real en_rise_time;
-  real good_time;  // s at which vout good last rose
+  real ready_time;  // s at which ready last rose
 
   // TABLES
   // Every table has evenly spaced x, so a lookup is one index. Device tables
@@ -134,7 +136,7 @@ module ambro_model #(
     points[PASS] = 200;
     for (int k = 0; k < 200; k++) begin
       table_x[PASS][k] = 3.6 * k / 199.0;
-      table_y[PASS][k] = ekv(table_x[PASS][k], 0.6, 113e-6, 0.036);
+      table_y[PASS][k] = ekv(table_x[PASS][k], 0.6, 88e-6, 0.036);
     end
 
     points[CAP_GATE] = 2;
@@ -148,17 +150,17 @@ module ambro_model #(
     table_y[CAP_MILLER][0] = 4.3e-12;
     table_y[CAP_MILLER][1] = 4.3e-12;
 
-    points[OTA_LOW] = 201;
-    points[OTA_HIGH] = 201;
-    for (int k = 0; k < 201; k++) begin
-      table_x[OTA_LOW][k] = -0.2 + 0.4 * k / 200.0;
-      table_y[OTA_LOW][k] = 9e-6 * $tanh(table_x[OTA_LOW][k] / 0.03);
+    points[OTA_LOW] = 401;
+    points[OTA_HIGH] = 401;
+    for (int k = 0; k < 401; k++) begin
+      table_x[OTA_LOW][k] = -0.6 + 1.2 * k / 400.0;
+      table_y[OTA_LOW][k] = 57e-6 * $tanh(table_x[OTA_LOW][k] / 0.33);
       table_x[OTA_HIGH][k] = table_x[OTA_LOW][k];
       table_y[OTA_HIGH][k] = table_y[OTA_LOW][k];
     end
     ota_out_low = 1.7;
     ota_out_high = 2.8;
-    ota_pole = 200e3;
+    ota_pole = 11e6;
     ota_cout = 0.3e-12;
 
     c1 = 40e-12;
@@ -186,8 +188,9 @@ module ambro_model #(
     for (int c = 0; c < 32; c++) beta_code[c] = 0.5 / (1.0 + 0.004 * (c - 16));
     fix_ratio = 0.4990;
     fix_tau = 300e-9;
-    beta_fast = 0.5;
-    lead_tau = 0.0;
+    // fitted to fb against vout on the start-up ramp at tt
+    beta_fast = 0.667;
+    lead_tau = 2.3e-6;
     divider_r = 600e3;
   endtask
 
@@ -282,22 +285,20 @@ module ambro_model #(
     c1_volts = 0.0;
     c2_volts = 0.0;
     main_current = 0.0;
-    lead_state = 0.0;
+    vout_slow = 0.0;
     en_rise_time = 0.0;
-    good_time = 0.0;
+    ready_time = 0.0;
   end
 
   // ENABLE, READY AND RESET
   always @(posedge en) en_rise_time = $realtime * 1e-9;
+  always @(posedge ready) ready_time = $realtime * 1e-9;
 
   always #1 begin
     if (!en || vin < UVLO_FALL) ready = 1'b0;
     else if (!ready && vin > UVLO_RISE && $realtime * 1e-9 - en_rise_time >= READY_DELAY) ready = 1'b1;
     if (!ready) vout_good = 1'b0;
-    else if (!vout_good && vout > VOUT_GOOD) begin
-      vout_good = 1'b1;
-      good_time = $realtime * 1e-9;
-    end
+    else if (!vout_good && vout > VOUT_GOOD) vout_good = 1'b1;
   end
 
   assign rst_n = ready & vout_good;
@@ -347,6 +348,7 @@ module ambro_model #(
   real error, target, drive_low, drive_high, blend;
   real vsg, pass_current, load_current, c1_current, c2_current, myn_extra, myp_extra;
   real gate_current, vout_current, c_gate, c_miller, c_out, det, dvout, dgate, beta, lag_current, cc_current;
+  real follow_overdrive, follow_current;
   real board_share;
   logic tracking;
 
@@ -355,9 +357,11 @@ module ambro_model #(
       beta = beta_code[code];
 
       // divider with its lead
-      fb = beta_fast * vout + lead_state;
-      if (lead_tau > 0.0) lead_state = lead_state + DT / lead_tau * (beta * vout - fb);
-      else lead_state = (beta - beta_fast) * vout;
+      // The lead acts on changes of vout. A code change moves fb at once, since
+      // every tap already sits at its level.
+      if (lead_tau > 0.0) vout_slow = vout_slow + DT / lead_tau * (vout - vout_slow);
+      else vout_slow = vout;
+      fb = beta * vout_slow + beta_fast * (vout - vout_slow);
 
       fix = fix + DT / fix_tau * (fix_ratio * vout - fix);
 
@@ -392,9 +396,12 @@ module ambro_model #(
       if (c_miller < 0.0) c_miller = 0.0;
       cc_current = (gate - vout - cc_volts) / miller_r;
 
-      // Until shortly after vout is good the tracking switch bypasses rz.
-      tracking = !vout_good || $realtime * 1e-9 - good_time < TRACK_DELAY;
+      // The tracking switch bypasses rz until vout is good, and for at least
+      // TRACK_DELAY after ready. The follower lifts cz from VIN behind a rising gate.
+      tracking = !vout_good || $realtime * 1e-9 - ready_time < TRACK_DELAY;
       lag_current = (gate - lag) / (tracking ? TRACK_R : lag_r);
+      follow_overdrive = gate - lag - FOLLOW_VT;
+      follow_current = (follow_overdrive > 0.0) ? FOLLOW_K * follow_overdrive * follow_overdrive : 0.0;
 
       // output node
       load_current = iload + vout / divider_r + (load ? SINK_CURRENT : 0.0);
@@ -411,7 +418,7 @@ module ambro_model #(
       board_volts = board_volts + dvout;
       vout = board_volts + R_BOARD * board_share * c_out * dvout / DT;
       gate = gate + dgate;
-      lag = lag + DT * lag_current / lag_c;
+      lag = lag + DT * (lag_current + follow_current) / lag_c;
       cc_volts = cc_volts + DT * cc_current / miller_c;
 
       // The hold device pulls the gate to VIN until ready, and the amplifier's

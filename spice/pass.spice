@@ -12,22 +12,36 @@ xrc miller vout vss rppd w=0.5u l=5.8u b=0 ; 3 kOhm, zero near 13 MHz for the 20
 
 * GATE LAG-LEAD
 * From 5 kHz up the gate sees 400 kOhm to VIN, so it stops integrating where the
-* board capacitor's pole is dominant. cz is switched onto the gate until about
-* 3 us after vout is good, so the amplifier never charges it through rz while
-* the trim reads vout.
+* board capacitor's pole is dominant. cz is switched onto the gate until vout is
+* good, and for at least 2.8 us after ready, so it holds the gate's level when
+* the trim reads vout. It is let go at good because a start-up into a large board
+* capacitor leaves the gate near ground there, and 70 pF would slow its return.
 xrz gate lag vss rhigh w=0.5u l=120u b=0 ; 400 kOhm, near the gate capacitance's reactance at 60 kHz
 xcz lag vin cap_cmim w=217u l=217u ; 70 pF, zero at 5.7 kHz, below the crossovers that need it
 
+* LAG FOLLOWER
+* Pulls cz up behind a gate that rises by more than a threshold, so that rz does
+* not hold back the gate after a start-up into a large board capacitor or a load
+* release. It is off while the gate is within a threshold of cz.
+xfollow vin gate lag vss sg13_hv_nmos w=2u l=0.5u ng=1 ; 35 uA at 1.2 V of VGS, cz up by a volt in 2 us
+
 * RELEASE DELAY
-* Set at once by good low, released through 2 MOhm and 2 pF after good rises.
-xdelay_set delay good vin vin sg13_hv_pmos w=1u l=0.5u ng=1
-xdelay_clear delay good delay_r vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+* Set at once by ready low, released through 2 MOhm and 2 pF after ready rises,
+* so a restart that finds vout already good still tracks the gate's fall.
+xdelay_set delay ready vin vin sg13_hv_pmos w=1u l=0.5u ng=1
+xdelay_clear delay ready delay_r vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 xdelay_r delay_r vss vss rhigh w=0.5u l=600u b=0 ; 2 MOhm
 xdelay_c delay vss cap_cmim w=36.7u l=36.7u ; 2 pF, 4 us, released near 2.8 us
-xtrack_inv1_p track_n delay vin vin sg13_hv_pmos w=1u l=0.5u ng=1
-xtrack_inv1_n track_n delay vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
-xtrack_inv2_p track track_n vin vin sg13_hv_pmos w=1u l=0.5u ng=1
-xtrack_inv2_n track track_n vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+xdelay_inv_p delay_n delay vin vin sg13_hv_pmos w=1u l=0.5u ng=1
+xdelay_inv_n delay_n delay vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+
+* TRACK UNTIL GOOD AND DELAYED READY
+xtrack_nand_pa track delay_n vin vin sg13_hv_pmos w=1u l=0.5u ng=1
+xtrack_nand_pb track good vin vin sg13_hv_pmos w=1u l=0.5u ng=1
+xtrack_nand_na track delay_n track_mid vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+xtrack_nand_nb track_mid good vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+xtrack_inv_p track_n track vin vin sg13_hv_pmos w=1u l=0.5u ng=1
+xtrack_inv_n track_n track vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 
 * TRACKING SWITCH
 * A transmission gate, because the gate node spans VIN - 0.5 V to 0.8 V.

@@ -343,8 +343,8 @@ module trim_tb #(
 
   // CASES
   // Each case is a run of its own, because every model integrates until the run ends.
-  // The board case takes 10 ns steps, which its 1 uF allows, to keep its 2.6 ms short.
-  localparam int CASES = 12;
+  // The board cases take 10 ns steps, which their 1 uF allows, to keep their 2.6 ms short.
+  localparam int CASES = 13;
   logic finished;
   logic failed;
 
@@ -375,6 +375,9 @@ module trim_tb #(
     11: trim_case #(.NAME("slow_board"), .EXPECTED(16), .FIX_OFFSET(0.0), .C_BOARD(1e-6), .SLOW(1'b1),
                     .STEP_NS(10))
         slow_board (finished, failed);
+    12: trim_case #(.NAME("slow_board_light"), .EXPECTED(16), .FIX_OFFSET(0.0), .C_BOARD(1e-6), .SLOW(1'b1),
+                    .ILOAD(10e-6), .STEP_NS(10))
+        slow_board_light (finished, failed);
     default: begin : no_case
       assign finished = 1'b1;
       assign failed = 1'b1;

@@ -20,10 +20,10 @@ echo "ota_rest $&v(xdut.nr) $&v(xdut.ps) $&v(xdut.da) $&v(xdut.dl) $&v(xdut.fr)"
 
 * MAIN PATH
 * Current into out, positive where it lifts the gate, against fb - ref.
-dc verror -0.2 0.2 0.002
+dc verror -0.6 0.6 0.003
 wrdata ota_current_low.txt i(vhold)
 alter vhold dc = $gate_high
-dc verror -0.2 0.2 0.002
+dc verror -0.6 0.6 0.003
 wrdata ota_current_high.txt i(vhold)
 alter vhold dc = $gate_low
 

@@ -13,7 +13,8 @@ with the extracted amplifier.
 |---|---|---|
 | rz, cz | 400 kOhm (rhigh) in series with 70 pF (cap_cmim) from the gate to VIN | from 5.7 kHz to about 70 kHz the gate sees rz instead of its own capacitance |
 | rc | 3 kOhm (rppd) in series with Cc (4 pF) | a zero near 13 MHz lifts the 20 mA points with small board capacitors |
-| Tracking switch | transmission gate across rz, on while good is low and for about 2.8 us after it rises (2 MOhm, 2 pF and two inverters) | cz follows the gate while its DC level moves at start-up, so the search never reads the network's slow tail |
+| Tracking switch | transmission gate across rz, on until good, and for at least about 2.8 us after ready (2 MOhm and 2 pF, an inverter, a NAND and an inverter) | cz follows the gate while its DC level moves at start-up, so the search never reads the network's slow tail |
+| Lag follower | NMOS (2 um by 0.5 um) from VIN, gate on the gate, source on cz | lifts cz behind a gate that rises by more than about 0.9 V, so rz does not hold the gate back |
 
 With the network the gate impedance is Ro against CG and rz + 1/(s cz) in parallel. The gate's own
 pole moves down to fg = 1/(2 pi Ro (CG + cz)), about 0.74 kHz, and the network adds a zero at
@@ -105,16 +106,19 @@ rows hold (the overshoot is read against the level 19 us after the first step, i
 At start-up the gate falls from VIN by 0.6 to 1.7 V. Without the tracking switch the search read a
 drifting vout: pretrim error 2.05% instead of 1.04% at tt and 1 mA, and code 18 with 0.39% to 0.50%
 at the three corners, where the second cut lands on 16. The switch keeps cz on the gate until vout
-is good, while the amplifier still slews at its large-error current, and for the 2.8 us after it,
-so that a restart with vout still above 1.0 V (en low for 1 us at no load) also lets cz follow.
-That restart, run at tt on the schematic, ended on code 16 with vout at 1.2008 V 85 us later. At
+is good, while the amplifier still slews at its large-error current, and for at least 2.8 us after
+ready, so that a restart with vout still above 1.0 V (en low for 1 us at no load) also lets cz
+follow. That restart ended on code 16 at tt. After a start-up into a large board capacitor the gate
+is still near ground at good, and the switch lets it go at once, while the follower keeps cz within
+a threshold below it as it rises (trim notes, Start-up into a board capacitor at light load). At
 done, with no load, the search sink's 100 uA stops and the gate rises by about 0.2 V, so vout
 stands about 0.5% high 5 us later at fast_hot and returns within the time constant.
 
 A first version kept the switch on for the whole search. It passed the transistor start-ups at
 100 pF, but in the controller's bench around the model the 1 uF case (slow_trim) overshot to
 1.97 V at start-up, because 70 pF on the gate slowed its return toward VIN, and ended on code 15.
-The timer after good replaced it.
+A timer of 2.8 us after good replaced it, which still held cz on the gate through a start-up into a
+board capacitor. The release at good with the follower replaced that timer.
 
 ## Second cut
 

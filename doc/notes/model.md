@@ -12,22 +12,25 @@ time, or STEP_NS/4 where a slow run sets STEP_NS).
 
 | Section | State | Equation |
 |---|---|---|
-| Divider | lead state u | fb = beta_fast vout + u, lead_tau du/dt = beta(code) vout - fb |
+| Divider | slow vout u | fb = beta(code) u + beta_fast (vout - u), lead_tau du/dt = vout - u |
 | Fixed tap | fix | fix_tau dfix/dt = fix_ratio vout - fix |
 | Main path | i_main | di_main/dt = 2 pi f_pole (I_ota(fb - vref, gate) - i_main) |
 | C1 and Rn | v1 = vout - nr | C1 dv1/dt = (nr - nr_rest)/Rn - dI_MyN |
 | C2 and Rp | v2 = vout - ps | C2 dv2/dt = dI_MyP + (ps - ps_rest)/Rp |
 | Class-AB output | | dI_MyN = I_MyN(VGS_rest - (nr - nr_rest)) - I_MyN(VGS_rest), dI_MyP likewise with VSG_rest + (ps - ps_rest) |
-| Gate lag-lead | v_lag | cz dv_lag/dt = i_lag = (gate - v_lag) / rz, or / R_track while the switch is on |
+| Gate lag-lead | v_lag | cz dv_lag/dt = i_lag + i_follow, i_lag = (gate - v_lag) / rz, or / R_track while the switch is on |
+| Lag follower | | i_follow = K_f (gate - v_lag - V_f)^2 above V_f, else 0 |
 | Cc with rc | v_cc = gate - miller | Cc dv_cc/dt = i_cc = (gate - vout - v_cc) / rc |
 | Gate and output | gate, vout | Cg dgate/dt + Cm (dgate/dt - dvout/dt) = i_main + dI_MyP - dI_MyN - i_lag - i_cc; Cout dvout/dt + Cm (dvout/dt - dgate/dt) = I_pass - iload - vout/R_div - i_sink - i1 - i2 + i_cc |
 | Board | v_board | Cout = C_CHIP + C_BOARD, vout = v_board + R_BOARD C_BOARD dv_board/dt |
 
 Cm is the gate-to-vout capacitance of the pass block less Cc, which has its own branch. The pass
 run reads that capacitance at 1 MHz, where rc lowers Cc's share by 1 / (1 + (w rc Cc)^2), so the
-same factor is taken off. The tracking switch is on until vout is good and for 2.8 us after, with
-an on-resistance R_track of 5 kOhm (2 to 8 kOhm over the gate's range at tt, from an operating-point
-run of the two devices).
+same factor is taken off. The tracking switch is on until vout is good, and for at least 2.8 us
+after ready, with an on-resistance R_track of 5 kOhm (2 to 8 kOhm over the gate's range at tt, from
+an operating-point run of the two devices). The follower's V_f of 0.83 V and K_f of 250 uA/V^2 are
+fitted to a DC sweep of the device at tt with its source at 1.5 V. The divider's lead acts on
+changes of vout only, since a code change selects a tap that already sits at its level.
 
 I_ota is the amplifier's static output current against its input error, read at the two gate
 voltages where the pass device carries 20 mA and 10 uA and interpolated between them, so it holds
@@ -45,8 +48,13 @@ code 16 while ready is low and loaded only while busy is high, the 100 uA search
 load, and the comparator deciding fix + FIX_OFFSET < vref at each strobe. The controller draws
 0.45 pC from vout at each clock edge.
 
-Without a parameter file the model takes typical values typed from the plan's sizing. The
-controller's bench uses those, so its known answers are the plan's own numbers.
+Without a parameter file the model takes typical values typed from the plan's sizing and the
+block runs at tt: the pass device's current, the main path's static current from -600 to 600 mV
+and its pole of 11 MHz. The lead in these values (beta_fast 0.667, lead_tau 2.3 us) is fitted to fb
+against vout on the start-up ramp into 1 uF at tt, where fb runs 40 to 46 mV above its share of
+vout and relaxes with about 2.3 us once the ramp ends. The small-signal fit of the block run (0.553
+and 0.45 us at tt) leaves that excess out. Without it the model's start-up into 1 uF at 10 uA rose
+past 1.29 V and its search ended on code 15. The controller's bench uses the typical values.
 
 ## Parameters from block runs
 
@@ -56,7 +64,7 @@ netlists that signoff hands it (the extracted amplifier where the configuration 
 | Run | Deck | Gives |
 |---|---|---|
 | pass | benches/model/pass.sp | drain current against VSG in 10 mV steps, vout at 1.2 V; gate capacitance to VIN and to vout at 1 MHz in 0.3 V steps |
-| ota | benches/model/ota.sp, with the bias block | output current against fb - ref from -200 to 200 mV at the two gate voltages; the main path's -3 dB frequency; the output node's capacitance; nr, ps, da, dl and fr at rest |
+| ota | benches/model/ota.sp, with the bias block | output current against fb - ref from -600 to 600 mV at the two gate voltages; the main path's -3 dB frequency; the output node's capacitance; nr, ps, da, dl and fr at rest |
 | elements | typed from the amplifier's and the pass block's own netlists | C1, C2, Rn, Rp, rz, cz, Cc and rc set alone; MyN and MyP swept alone at their rest drain voltages |
 | divider | benches/model/divider.sp, with the lead capacitor and the mux | fb at each of the 32 codes, the fixed tap, the divider current, the lead and the fixed-tap pole at code 16 |
 
@@ -118,3 +126,9 @@ model_undershoot. The transistors fall by 2.4 V on the same step.
   cases on the typical values: 70 pF on the gate slowed the 1 uF start-up (slow_board) into a 1.97 V
   peak and code 15, and the 10 uA search (load_step) ended on code 11. Releasing the switch 2.8 us
   after vout good (loop notes, The slow tail) passes all twelve.
+- The light-load case with 1 uF (slow_board_light) ended on code 3 on the earlier typical values
+  and release rule, as the transistors did. On the typical values of the block runs at tt, the
+  release at good and the follower, it ends on code 16. With the lead fitted to the start-up ramp,
+  the case code_15 now ends on code 16: vout approaches its level from below after good, and the
+  first strobe reads it short of that level. The transistors do the same at tt (first strobe 1.0%
+  low at 1 mA against 0.18% low after trim, startup bench), so the case is listed in signoff/pending.

@@ -68,3 +68,46 @@ nominal devices, on the schematic, on a machine shared with other runs.
 | `psrr@tt`, psrr_10k_db | 54.06 dB | stops on benches/nodeset.inc, which names the bars' nodes |
 
 We kept the bars and the 68-unit ladder, which holds every code tap and the fixed tap.
+
+## Start-up into a board capacitor at light load
+
+With a board capacitor and a light load, the trim ended far from 1.2 V. At tt with nominal devices
+and 10 uA, 100 nF on the board and slow_trim low gave a peak of 1.457 V, code 0 and 18.6% after
+trim (a copy of the startup deck with the board network, `signoff sim` with the extracted
+amplifier), and 1 uF with slow_trim high peaked at 1.417 V and still stood at 1.378 V 300 us in
+(the same deck run by hand). The controller's bench around the model reproduced the 1 uF case:
+code 3. Every strobe read the overshoot, and each trial bit was cleared while it lasted.
+
+Cause: the tracking switch held cz (70 pF) on the gate until 2.8 us after good. A start-up into a
+large board capacitor leaves the gate near ground when vout passes good, because the pass device
+charges the capacitor at its full current (about 125 mA at tt). With 75 pF on it the amplifier
+lifted the gate at about 0.7 V/us, far too slowly to stop the current before vout passed 1.2 V.
+The regulator cannot sink, so only the load, the divider and the 100 uA search sink discharge the
+overshoot, about 0.1 V/ms with 1 uF.
+
+Fix, in the pass block:
+
+- The switch now releases at good, but not before about 2.8 us after ready. The delay runs from
+  ready, so a restart that finds vout already good still tracks the gate's fall.
+- An NMOS follower from VIN (gate on the gate, source on cz) lifts cz behind a gate that rises by
+  more than about 0.9 V. Without it, cz left near ground pulls the gate down through rz while it
+  rises, and the 1 uF start-up at tt with no load peaked at 1.260 V and stood at 1.230 V 300 us in.
+
+We also ran the design with no tracking at all. The 1 uF peak was 1.225 V, but at 100 pF and 1 mA
+the search ended on code 18 (first strobe 2.6% low), because cz then lags the gate by 0.7 V at
+good. Start-ups into 1 uF with the fix, by hand to 300 us (nominal devices, extracted amplifier):
+
+| Corner, load | Peak | vout 300 us in |
+|---|---|---|
+| tt, 10 uA | 1.223 V | 1.193 V |
+| tt, 20 mA | 1.215 V | 1.196 V |
+| slow_cold, 10 uA | 1.220 V | 1.197 V |
+| slow_cold, 20 mA | 1.210 V | 1.195 V |
+| fast_hot, 10 uA | 1.254 V | 1.206 V |
+| fast_hot, no load | 1.254 V | 1.209 V |
+
+In the same hand runs (edge charge still through 1 pF on the clock pin) the 100 pF start-ups at
+1 mA end on code 16 at the three corners, as before, and a restart with en low for 1 us at no load
+still ends on code 16. The startup bench now has a 100 nF
+case at 10 uA with slow_trim low (rows board_peak and board_trim_error), the slow_trim
+configuration has the 1 uF case at 10 uA, and the controller's bench has it as slow_board_light.
