@@ -49,11 +49,14 @@ the model and a reset test in Icarus (logic notes), and goes through the kit's s
 (flow/trim_ctrl.tcl, flow notes). The datasheet is doc/datasheet.md.
 
 The third cut keeps the second cut's amplifier and changes the pass gate's network: 400 kOhm and
-70 pF from the gate to VIN, switched onto the gate until shortly after vout is good, and 3 kOhm in
-series with Cc (loop notes, Third cut). It meets phase_margin over the 216 values with the
+70 pF from the gate to VIN, the capacitor switched onto the gate until vout is good (and for at
+least 2.8 us after ready) and lifted by a follower behind a rising gate, and 3 kOhm in series with
+Cc (loop notes, Third cut). It meets phase_margin over the 216 values with the
 extracted amplifier. Its cost is a slow tail after a large load step: after 10 uA to 20 mA at tt
 vout stands about 3% low 1 us after the edge and 1.5% low 19 us after it, recovering with a time
-constant of about 28 us (datasheet, Recovery after a load step). Every locked row is met. The plan's gate-drive rows, the amplifier's own
+constant of about 28 us (datasheet, Recovery after a load step). Every locked row is met but
+logic_bench, where one case of the controller's bench around the model (code_15) shows that the
+first trim decision reads vout before it has settled. The plan's gate-drive rows, the amplifier's own
 8 uA budget and the comparator's offset spread over 30 seeds are missed, and so is a drawn
 amplifier of half today's area. Each stands in signoff/pending, which CI prints, with its best
 figure and its recorded attempts.

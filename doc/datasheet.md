@@ -119,7 +119,7 @@ chip level is the product's own. Its parameters are:
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| PARAMETERS | empty | parameter file written by the model bench at one corner; empty gives typical values from the plan's sizing |
+| PARAMETERS | empty | parameter file written by the model bench at one corner; empty gives typical values from the plan's sizing and the block runs at tt |
 | FIX_OFFSET | 0 V | offset added to the fixed tap at the comparator, to place the trim code |
 | C_BOARD | 0 F | board capacitor |
 | C_CHIP | 100 pF | on-chip capacitance beside the IP |
@@ -144,20 +144,21 @@ resonates near 500 MHz, far above the loop.
 
 ### Recorded runs outside CI
 
-These runs are too long for CI. Both are on the schematic and use nominal devices unless samples
-are named. The start-up figures below are from the second cut. On the third cut, `make slow_trim`
-at tt stopped twice at its own 45-minute time-out (wall 2702 s each), once while two CI runs shared
-the machine and once beside `make plots` only, where the second cut had finished in 18 minutes.
-So the third cut has no recorded 1 uF start-up yet. The controller's bench around the model runs the same case (slow_board) and lands on
-code 16.
+These runs are too long for CI. Both are on the schematic, with the extracted amplifier in the
+start-up, and use nominal devices unless samples are named. `make slow_trim` ran its two cases in
+parallel in 1683 s of wall time, beside a CI run, on the circuits and decks of commit 2bcb450.
+`make comparator_seeds` was not run again, since the comparator has not changed.
 
 | Figure | Value | Run |
 |---|---|---|
 | final code with slow_trim high, 1 mA, 100 pF and 1 uF on the board | 16 | `make slow_trim`, tt |
-| output error after that trim | 0.118% | `make slow_trim`, tt |
-| highest vout during that start-up | 1.245 V | `make slow_trim`, tt |
-| vout when rst_n is released, 1 uF | 1.095 V | `make slow_trim`, tt |
-| enable to trim done and vout within 1%, 1 uF | 2578 us | `make slow_trim`, tt |
+| output error after that trim | 0.188% | `make slow_trim`, tt |
+| highest vout during that start-up and trim | 1.240 V | `make slow_trim`, tt |
+| vout when rst_n is released, 1 uF | 1.098 V | `make slow_trim`, tt |
+| enable to trim done and vout within 1%, 1 uF | 2581 us | `make slow_trim`, tt |
+| final code with slow_trim high, 10 uA and 1 uF | 16 | `make slow_trim`, tt |
+| output error after that trim | 0.224% | `make slow_trim`, tt |
+| highest vout during that start-up and trim | 1.241 V | `make slow_trim`, tt |
 | comparator offset sigma, rising and falling trip point | 1.62 mV and 1.61 mV | `make comparator_seeds`, tt, 30 samples |
 | comparator offset sigma, rising and falling trip point | 1.97 mV and 1.97 mV | `make comparator_seeds`, fast_hot, 30 samples |
 
@@ -233,23 +234,51 @@ that decays with about 28 us. At tt (load-step plot below) vout stands about 3% 
 10 uA to 20 mA edge, and about 1.7% high 3 us after the return to 10 uA. In the load-step bench, 19 us after the step from 10 uA to 20 mA,
 vout stands at 1.163 to 1.190 V over the three corners and five mismatch samples (CI run G,
 extracted amplifier), against 1.195 V before it. Load regulation at DC is unchanged. The network
-is switched onto the gate until shortly after vout is good, so the trim does not see the tail.
+capacitor is switched onto the gate until vout is good, and for at least 2.8 us after ready, so the
+trim does not see the tail.
 
 ### Board capacitor
 
 AMBRO needs no board capacitor. Every load-step, PSRR and settling figure above holds with the
 100 pF on chip alone. A board capacitor of up to 1 uF can be fitted, as long as its ESR and trace
 are close to the modelled 20 mOhm, 0.2 Ohm and 1 nH, which are the only values that have been run.
-slow_trim high is meant for a large board capacitor, and has been run with 1 uF only.
+Above 10 nF slow_trim must be high (next section).
+
+The regulator cannot sink current. Once vout has overshot, only the load, the divider and the
+100 uA search sink pull it down, about 0.1 V/ms with 1 uF and no load, and the search would read
+the overshoot. The pass gate's lag capacitor is therefore let go at vout good, so the amplifier
+lifts the gate before vout reaches 1.2 V. The highest vout during start-up and trim, with nominal
+devices and the extracted amplifier:
+
+| Board capacitor, slow_trim, load | Highest vout | Run |
+|---|---|---|
+| none, low, 1 mA | @@STARTUP_PEAK@@ | CI run H, row startup_peak, three corners with samples |
+| 100 nF, low, 10 uA | @@BOARD_PEAK@@ | CI run H, row board_peak, tt, slow_cold and fast_hot |
+| 1 uF, high, 10 uA and 20 mA | 1.210 to 1.254 V | start-up deck by hand to 300 us, tt, slow_cold and fast_hot |
+| 1 uF, high, 1 mA | 1.240 V | `make slow_trim`, tt |
+| 1 uF, high, 10 uA | 1.241 V | `make slow_trim`, tt |
 
 ### slow_trim
 
 slow_trim must be tied to vss or to vout. Low gives each bit 8 clock cycles, and the whole
-start-up meets the 50 us settling limit with 100 pF. High gives each bit 1024
-cycles, so that the output can settle into a large board capacitor before each strobe, and the
-search takes about 2.6 ms at 2 MHz. Only two cases have been run: slow_trim low with 100 pF (every
-start-up bench) and slow_trim high with 1 uF on the board (`make slow_trim`). The 50 us settling
-limit applies to 100 pF only.
+start-up meets the 50 us settling limit with 100 pF. High gives each bit 1024 cycles, and the
+search takes about 2.6 ms at 2 MHz. The 50 us settling limit applies to 100 pF only.
+
+slow_trim must be high with a board capacitor above 10 nF. A trial below the code before it asks
+vout to fall, by 3.2% (38 mV) for bit 3, and only the search sink's 100 uA and the load pull it
+down. With slow_trim low a bit has 4 us, which covers about 10 nF with no load. Runs with a board
+capacitor:
+
+| Board capacitor, slow_trim, load | Final code | Error after trim | Run |
+|---|---|---|---|
+| 10 nF, low, 10 uA | 16 | 0.03% | start-up deck by hand, tt |
+| 100 nF, low, 10 uA | @@BOARD_CODES@@ | @@BOARD_ERR@@ | CI run H, row board_trim_error at tt, the other corners printed |
+| 1 uF, high, 1 mA | 16 | 0.188% | `make slow_trim`, tt |
+| 1 uF, high, 10 uA | 16 | 0.224% | `make slow_trim`, tt |
+
+The 100 nF case with slow_trim low lands within 1% with nominal devices, but its downward trials
+do not settle within a bit, so the result depends on the search's path. It is kept in CI as the
+guard of the start-up's peak and not as a use of slow_trim low.
 
 ## Plots
 

@@ -132,12 +132,26 @@ and 0.294 through the difference). The points with small board capacitors ring n
 a 5 ns step limit, which the rows set with step_max, and a settle of 10 us instead of 60 us to keep
 them short.
 
-## The 1 uF start-up no longer finishes in 45 minutes
+## The 1 uF start-up and its time-out
 
 `make slow_trim` (2.6 ms of transient at tt with 1 uF and slow_trim high) took 18 minutes on one
 core with the second cut. On the third cut it stopped at the configuration's 45-minute time-out
 twice: once while two CI runs shared the machine, and once with only `make plots` beside it. The
 clock-pin capacitor of the edge charge adds about 60% of time points to the start-up at 100 pF
 (the startup bench's 34 runs took 741,659 points in CI run G against 458,109 in CI run F), and the
-2.6 ms run has more than 10,000 clock edges. The run is not in CI and stays unrecorded for the third cut until the edge
-charge is made cheaper.
+2.6 ms run has more than 10,000 clock edges. With the edge charge as a triangle (next
+section) the configuration's time-out is 120 minutes, and the two cases of `make slow_trim` (1 mA
+and 10 uA) finished in parallel in 1683 s, beside a CI run.
+
+## Edge charge of the start-up decks as a triangle
+
+The current of 1 pF on the clock pin made the solver follow a 1 ns tail after every clock edge, and
+the startup bench's runs took about 60% more time points than with the earlier B source. In the
+startup and slow_trim decks, where the clock runs through the whole record, the edge charge is now a
+2 ns triangle on the clock's own edges, drawn from vout and scaled with it. A first version drew
+0.45 mA peaks at a fixed size; with vout still at ground it pulled vout 15 mV below ground and
+moved the release of rst_n 1.1 us later at tt. Scaled with vout, the start-up at tt (1 mA, 100 pF,
+nominal) took 14,010 time points against 21,976, released rst_n at 8.65 us against 8.56 us and
+ended on code 16 with 0.170% against 0.132%. The error is read 16.4 us after done in place of
+16.9 us, inside the tail of the gate network. The iq and trim_hold decks keep the 1 pF, because
+their clock stops with trim_done, and vin_ramp was not changed.
