@@ -349,6 +349,7 @@ module ambro_model #(
   real vsg, pass_current, load_current, c1_current, c2_current, myn_extra, myp_extra;
   real gate_current, vout_current, c_gate, c_miller, c_out, det, dvout, dgate, beta, lag_current, cc_current;
   real follow_overdrive, follow_current;
+  real fix_target;
   real board_share;
   logic tracking;
 
@@ -363,7 +364,9 @@ module ambro_model #(
       else vout_slow = vout;
       fb = beta * vout_slow + beta_fast * (vout - vout_slow);
 
-      fix = fix + DT / fix_tau * (fix_ratio * vout - fix);
+      // The fixed tap hangs on the same ladder under the lead capacitor as the taps of fb.
+      fix_target = fix_ratio * (vout_slow + beta_fast / beta_code[16] * (vout - vout_slow));
+      fix = fix + DT / fix_tau * (fix_target - fix);
 
       // amplifier main path, interpolated between the two output voltages
       error = fb - vref;

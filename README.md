@@ -32,7 +32,7 @@ StrongARM comparator, which sees a fixed tap against the 0.6 V reference, flips.
 | vref | input | 0.6 V | reference, driven through 10 kOhm |
 | en | input | 0 / VIN | enable; low holds everything off |
 | clk | input | 0 / 1.2 V | trim clock, 2 MHz, may stop after trim |
-| slow_trim | input | 0 / vout | high selects 1024 cycles a bit for large board capacitance |
+| slow_trim | input | 0 / vout | high selects 1024 cycles a bit, needed above 10 nF on the board |
 | trim_done | output | 0 / vout | high once the search has finished |
 | trim_code[4:0] | output | 0 / vout | final code, for test |
 
@@ -54,9 +54,7 @@ least 2.8 us after ready) and lifted by a follower behind a rising gate, and 3 k
 Cc (loop notes, Third cut). It meets phase_margin over the 216 values with the
 extracted amplifier. Its cost is a slow tail after a large load step: after 10 uA to 20 mA at tt
 vout stands about 3% low 1 us after the edge and 1.5% low 19 us after it, recovering with a time
-constant of about 28 us (datasheet, Recovery after a load step). Every locked row is met but
-logic_bench, where one case of the controller's bench around the model (code_15) shows that the
-first trim decision reads vout before it has settled. The plan's gate-drive rows, the amplifier's own
+constant of about 28 us (datasheet, Recovery after a load step). Every locked row is met. The plan's gate-drive rows, the amplifier's own
 8 uA budget and the comparator's offset spread over 30 seeds are missed, and so is a drawn
 amplifier of half today's area. Each stands in signoff/pending, which CI prints, with its best
 figure and its recorded attempts.
@@ -71,27 +69,27 @@ benches slower and stopped the code sweep, so the spread one is kept (layout not
 
 ## Results
 
-Run G is `.ci/run` on a clean clone of commit 3cabad4, with an empty HOME, on 8 cores. Every
-figure below is from run G. Every bench that holds the error amplifier simulates its extracted
+Run I is `.ci/run` on a clean clone of commit 15e8b5b, with an empty HOME, on 8 cores. Every
+figure below is from run I. Every bench that holds the error amplifier simulates its extracted
 layout; the other blocks are schematics with the kit's junction areas and estimated wire loads.
 Figures are the worst case over the row's corners and mismatch samples.
 
 | Row | Limit | Figure (worst) | Where | Status |
 |---|---|---|---|---|
-| vout_typical | at most 1% | 0.132% | tt | met |
-| vout_corners | at most 1% | 0.239% | slow_cold | met |
-| trim_error | at most 1% | 0.451% | fast_hot, sample 5 (30 runs) | met |
+| vout_typical | at most 1% | 0.170% | tt | met |
+| vout_corners | at most 1% | 0.170% | tt | met |
+| trim_error | at most 1% | 0.549% | fast_hot, sample 9 (30 runs) | met |
 | vout_noload | at most 1% | 0.279% | fast_hot | met |
-| settle_time | at most 50 us | 42.5 us | slow_cold, sample 1 | met |
-| undershoot | at most 200 mV | 124.4 mV | fast_hot, sample 3 | met |
+| settle_time | at most 50 us | 41.4 us | slow_cold, sample 6 | met |
+| undershoot | at most 200 mV | 124.5 mV | fast_hot, sample 3 | met |
 | overshoot | at most 200 mV | 162.9 mV | fast_hot, sample 3 | met |
 | phase_margin | at least 35 deg | 38.7 deg | tt, 1 uF, 10 uA, sample 3 | met (216 of 216 values) |
 | bias_startup | at most 10 us | 0.86 us | slow_cold | met |
 | line_regulation | at most 0.5% | 0.046% | slow_cold, sample 5 | met |
 | psrr | at least 40 dB | 44.2 dB | slow_cold, sample 2 | met |
-| iq | at most 40 uA | 29.8 uA | tt, sample 4 | met |
-| iq_stretch (stretch) | at most 20 uA | 29.8 uA | tt, sample 4 | missed, gates nothing |
-| undershoot_stretch (stretch) | at most 120 mV | 124.4 mV | fast_hot, sample 3 | missed, gates nothing |
+| iq | at most 40 uA | 29.7 uA | tt, sample 4 | met |
+| iq_stretch (stretch) | at most 20 uA | 29.7 uA | tt, sample 4 | missed, gates nothing |
+| undershoot_stretch (stretch) | at most 120 mV | 124.5 mV | fast_hot, sample 3 | missed, gates nothing |
 | model_agreement | at most 20% | 2.58% | fast_hot (model against extracted ota) | met |
 | logic_bench | 0 failed cases | 0 | controller bench around the model | met |
 | logic_reset | 0 unknown outputs | 0 | reset test in Icarus | met |
@@ -100,13 +98,15 @@ Figures are the worst case over the row's corners and mismatch samples.
 | flow_hold_slow, flow_hold_fast | at least 0 ns | 0.361 ns, 0.159 ns | slow, fast Liberty, 5% derate | met |
 | ring_1u_10u, ring_1n_200u, ring_30n_200u (own) | at most 0.35 | 0.294, 0.010, 0.140 | tt 1 uF 10 uA; slow_cold 1 nF and 30 nF, 200 uA | met |
 | code_nominal (own) | 16 | 16 | tt | met |
-| trim_half_step (own) | at most 0.2% | 0.132% | tt | met |
-| noload_trim_error (own) | at most 1% | 0.188% | tt, no load | met |
-| startup_peak (own) | at most 1.32 V | 1.235 V | fast_hot | met |
+| trim_half_step (own) | at most 0.2% | 0.170% | tt | met |
+| noload_trim_error (own) | at most 1% | 0.093% | tt, no load | met |
+| board_peak (own) | at most 1.32 V | 1.230 V | slow_cold, 100 nF, 10 uA | met |
+| board_trim_error (own) | at most 1% | 0.395% | tt, 100 nF, 10 uA | met |
+| startup_peak (own) | at most 1.32 V | 1.238 V | tt | met |
 | vout_at_reset (own) | at least 1 V | 1.073 V | slow_cold | met |
 | trim_kept (own) | 1 | 1 | all 3 corners | met |
 | ramp_peak (own) | at most 1.32 V | 1.233 V | tt, 1 us ramp | met |
-| ramp_trim_error (own) | at most 1% | 0.282% | tt, 100 us ramp | met |
+| ramp_trim_error (own) | at most 1% | 0.283% | tt, 100 us ramp | met |
 | cmp_trip_up (own) | within 1 mV | +0.125 mV | tt | met |
 | cmp_trip_down (own) | within 1 mV | -0.125 mV | tt | met |
 | code_static (own) | 16 | 16 | tt | met |
@@ -121,57 +121,51 @@ Figures are the worst case over the row's corners and mismatch samples.
 The amplifier's layout passes the kit's DRC deck and LVS in the same run (signoff/ota.toml), and
 the four planted faults are caught: the cut bias start-up by bias_startup, the pass device's width
 short of a digit by the model's own undershoot row, the trim latches' load sense inverted by
-logic_bench, and the narrowed Metal3 track pitch by our rule script. Over the 30 start-up samples
-the trimmed error has a sigma of 0.10% to 0.15% by corner, and mean plus three sigma is at most
-0.65%. The comparator's offset sigma over 30 seeds is 1.62 mV at tt and 1.97 mV at fast_hot
+logic_bench, and the narrowed Metal3 track pitch by our rule script. Over the 30 start-up samples the trimmed error has a sigma of 0.09% to 0.17% by corner, and mean plus three
+sigma is at most 0.77%. The comparator's offset sigma over 30 seeds is 1.62 mV at tt and 1.97 mV at fast_hot
 (`make comparator_seeds`, schematic, not run again since the comparator did not change), over the
 1 mV it was sized for. The margin and crossover at every point of the grid are in the loop notes.
 
 ## CI time
 
-Run G (commit 3cabad4, 8 cores, signoff's default of 8 jobs) exited 0 in 29 min 52 s of wall time
-with 184 CPU-minutes (10,976 s user, 84 s system, from the shell's `time`), while one more
-single-core ngspice run (`make slow_trim`) shared the machine. Both configurations ended SIGNOFF
-OPEN with every failure in signoff/pending. Run G was not repeated on two cores. Run F (commit
-8267a99, the second cut) took 1 h 4 min 47 s and 126 CPU-minutes there, so at the same speed
-run G's 184 CPU-minutes would need roughly 95 minutes on two cores, an estimate from CPU time
-that has not been measured.
+Run I (commit 15e8b5b, 8 cores, signoff's default of 8 jobs) exited 0 in 28 min 52 s of wall time
+with 189 CPU-minutes (11,246 s user, 91 s system, from the shell's `time`), with nothing else on
+the machine. Both configurations ended SIGNOFF OPEN with every failure in signoff/pending.
+@@TWO_CORES@@
 
 Every transient deck ends with `rusage all`, so each run prints its transient time points, which do
 not move with the machine's speed. The table gives, for each bench of signoff/ambro.toml, the runs,
-the sum of their wall times in run G (from each run deck to its log, 8 jobs at a time) and the sum
-of their time points, with run F's points for comparison. The loop and psrr benches are AC runs and
+the sum of their wall times in run I (from each run deck to its log, 8 jobs at a time) and the sum
+of their time points, with run G's points for comparison. The loop and psrr benches are AC runs and
 the divider bench an operating point, so they have none.
 
-| Bench | Runs | Seconds, run G | Transient time points, run G | Time points, run F |
+| Bench | Runs | Seconds, run I | Transient time points, run I | Time points, run G |
 |---|---|---|---|---|
-| startup | 34 | 5582 | 741,659 | 458,109 |
-| iq | 8 | 1544 | 233,578 | 188,778 |
-| vin_ramp | 4 | 873 | 130,507 | 78,342 |
-| line | 15 | 796 | 152,354 | 152,349 |
-| load_step | 15 | 769 | 152,473 | 152,467 |
-| loop | 216 | 683 | none | none |
-| trim_hold | 3 | 441 | 55,762 | 38,107 |
-| model (command) | 3 | 232 | 30,507 (its transistor load step) | 30,493 |
-| comparator | 2 | 228 | 207,417 | 207,417 |
-| logic (command) | 1 | 188 | none | none |
-| code_sweep | 1 | 166 | 30,065 | 29,708 |
-| flow (command) | 1 | 121 | none | none |
-| pm_ring (new) | 3 | 108 | 19,980 | not run |
-| drive | 3 | 70 | 13,736 | 13,811 |
-| psrr | 16 | 40 | none | none |
+| startup | 37 | 4603 | 504,854 | 741,659 |
+| iq | 8 | 1669 | 233,457 | 233,578 |
+| vin_ramp | 4 | 876 | 130,633 | 130,507 |
+| line | 15 | 863 | 152,334 | 152,354 |
+| load_step | 15 | 820 | 152,490 | 152,473 |
+| loop | 216 | 561 | none | none |
+| trim_hold | 3 | 411 | 55,877 | 55,762 |
+| model (command) | 3 | 279 | 30,507 (its transistor load step) | 30,507 |
+| comparator | 2 | 197 | 207,417 | 207,417 |
+| code_sweep | 1 | 181 | 30,069 | 30,065 |
+| pm_ring | 3 | 99 | 19,973 | 19,980 |
+| flow (command) | 1 | 89 | none | none |
+| drive | 3 | 65 | 13,740 | 13,736 |
+| logic (command) | 1 | 64 | none | none |
+| psrr | 16 | 33 | none | none |
 | bias | 3 | 8 | 15,817 | 15,817 |
-| divider | 3 | 2 | none | none |
+| divider | 3 | 1 | none | none |
 
-The spec group's transient runs took 1,783,855 time points against run F's 1,365,398, 31% more,
-and no cut elsewhere makes up for it. Most of the growth is in the four benches that run the
-controller (startup, iq, vin_ramp, trim_hold): their clock-edge charge is now the current of 1 pF
-on the clock pin, whose 1 ns edge the solver follows at every clock edge, in place of ddt() in a B
-source, which returned a 53 mA spike at one edge (bench notes). A version with 10 kOhm in series
-with the 1 pF cut the start-up at tt from 21,976 to 18,218 points but stopped with a time reversal
-in the Icarus co-simulation, so it was not kept. This growth is open: the next change that touches
-these benches must win the points back. The startup bench is the largest share (47% of the wall
-time of the spec group's runs).
+The spec group's transient runs took 1,547,168 time points against run G's 1,783,855, 13% fewer,
+though the startup bench has three more runs (the 100 nF case at each corner). Its clock-edge
+charge is now a 2 ns triangle on the clock's edges, scaled with vout, in place of the current of
+1 pF on the clock pin, whose 1 ns tail the solver followed at every edge (bench notes, Edge charge
+of the start-up decks as a triangle). The iq, trim_hold and vin_ramp decks keep the 1 pF, so they
+still hold about 115,000 of the points that run G added over run F (1,365,398). The startup bench
+is still the largest share of the wall time (42% of the spec group's runs).
 
 ## Use
 
@@ -201,7 +195,7 @@ Runs recorded outside CI, each writing its log to build/runs/ (crossings notes):
 
     make crossings JOBS=4        # each block's shortest bench at the crossed corners
     make comparator_seeds        # comparator offset over 30 seeds at tt and fast_hot, about an hour
-    make slow_trim               # start-up with slow_trim high and 1 uF on the board
+    make slow_trim               # start-up with slow_trim high and 1 uF on the board, 1 mA and 10 uA, about 30 minutes on two cores
     make plots                   # the datasheet's plots in doc/plots/, runs and logs in build/plots/, about 10 minutes
 
 They need the machine's tools: ngspice 45 with its Icarus bridge (d_cosim), Icarus Verilog 13, Tcl 8.6, Magic 8.3,

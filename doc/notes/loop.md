@@ -51,7 +51,8 @@ The tables give the lowest margin in degrees of three mismatch samples and the c
 lowest sample, for every point of the grid at every corner, from CI run G (`.ci/run` on a clean
 clone of commit 3cabad4, extracted amplifier). The worst of the 216 values is 38.74 degrees at tt
 with 1 uF and 10 uA (sample 3), and the next grid point is 40.75 degrees at slow_cold with 30 nF
-and 200 uA.
+and 200 uA. CI run I (commit 15e8b5b, with the lag follower and the release at good) reads every
+point within 0.1 degree of these, with the same worst of 38.74 degrees.
 
 #### tt, 3.3 V, 27 C
 

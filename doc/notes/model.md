@@ -13,7 +13,7 @@ time, or STEP_NS/4 where a slow run sets STEP_NS).
 | Section | State | Equation |
 |---|---|---|
 | Divider | slow vout u | fb = beta(code) u + beta_fast (vout - u), lead_tau du/dt = vout - u |
-| Fixed tap | fix | fix_tau dfix/dt = fix_ratio vout - fix |
+| Fixed tap | fix | fix_tau dfix/dt = fix_ratio (u + beta_fast / beta(16) (vout - u)) - fix |
 | Main path | i_main | di_main/dt = 2 pi f_pole (I_ota(fb - vref, gate) - i_main) |
 | C1 and Rn | v1 = vout - nr | C1 dv1/dt = (nr - nr_rest)/Rn - dI_MyN |
 | C2 and Rp | v2 = vout - ps | C2 dv2/dt = dI_MyP + (ps - ps_rest)/Rp |
@@ -30,7 +30,9 @@ same factor is taken off. The tracking switch is on until vout is good, and for 
 after ready, with an on-resistance R_track of 5 kOhm (2 to 8 kOhm over the gate's range at tt, from
 an operating-point run of the two devices). The follower's V_f of 0.83 V and K_f of 250 uA/V^2 are
 fitted to a DC sweep of the device at tt with its source at 1.5 V. The divider's lead acts on
-changes of vout only, since a code change selects a tap that already sits at its level.
+changes of vout only, since a code change selects a tap that already sits at its level. The fixed
+tap lies in the same ladder under the lead capacitor as the code taps, so it carries the lead of
+code 16.
 
 I_ota is the amplifier's static output current against its input error, read at the two gate
 voltages where the pass device carries 20 mA and 10 uA and interpolated between them, so it holds
@@ -81,13 +83,13 @@ names that say which is which, and the errors of the model against the transisto
 
 ## Results
 
-From CI run G (third cut), extracted amplifier, other blocks schematic, nominal devices:
+From CI run I (commit 15e8b5b), extracted amplifier, other blocks schematic, nominal devices:
 
 | Corner | Undershoot, model | Undershoot, transistors | Error | Overshoot, model | Overshoot, transistors | Error |
 |---|---|---|---|---|---|---|
-| tt | 103.7 mV | 102.9 mV | 0.7% | 148.7 mV | 136.0 mV | 9.4% |
-| slow_cold | 94.0 mV | 93.7 mV | 0.3% | 149.2 mV | 131.7 mV | 13.3% |
-| fast_hot | 125.3 mV | 122.1 mV | 2.6% | 170.7 mV | 158.0 mV | 8.0% |
+| tt | 103.7 mV | 103.0 mV | 0.7% | 148.8 mV | 136.0 mV | 9.4% |
+| slow_cold | 94.0 mV | 93.7 mV | 0.3% | 149.3 mV | 131.7 mV | 13.3% |
+| fast_hot | 125.3 mV | 122.2 mV | 2.6% | 170.7 mV | 158.0 mV | 8.0% |
 
 The model's trim ended at code 16 at all three corners. Before the gate network was added to the
 model, its undershoot stayed near the second cut's 123.6 mV at tt while the transistors read
@@ -128,7 +130,8 @@ model_undershoot. The transistors fall by 2.4 V on the same step.
   after vout good (loop notes, The slow tail) passes all twelve.
 - The light-load case with 1 uF (slow_board_light) ended on code 3 on the earlier typical values
   and release rule, as the transistors did. On the typical values of the block runs at tt, the
-  release at good and the follower, it ends on code 16. With the lead fitted to the start-up ramp,
-  the case code_15 now ends on code 16: vout approaches its level from below after good, and the
-  first strobe reads it short of that level. The transistors do the same at tt (first strobe 1.0%
-  low at 1 mA against 0.18% low after trim, startup bench), so the case is listed in signoff/pending.
+  release at good and the follower, it ends on code 16, and on code 7 with the earlier release
+  rule. With the lead fitted to the start-up ramp on fb alone, the case code_15 ended on code 16:
+  after good vout approaches its level from below while fb reads high, and the fixed tap, without
+  the lead, read vout short of its level at the first strobe. With the same lead on the fixed tap,
+  all thirteen cases pass.
