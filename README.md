@@ -69,8 +69,8 @@ benches slower and stopped the code sweep, so the spread one is kept (layout not
 
 ## Results
 
-Run I is `.ci/run` on a clean clone of commit 15e8b5b, with an empty HOME, on 8 cores. Every
-figure below is from run I. Every bench that holds the error amplifier simulates its extracted
+Run J is `.ci/run` on a clean clone of commit c087e7d, with an empty HOME, on 6 of the machine's 8
+cores. Every figure below is from run J. Every bench that holds the error amplifier simulates its extracted
 layout; the other blocks are schematics with the kit's junction areas and estimated wire loads.
 Figures are the worst case over the row's corners and mismatch samples.
 
@@ -130,8 +130,13 @@ sigma is at most 0.77%. The comparator's offset sigma over 30 seeds is 1.62 mV a
 
 Run I (commit 15e8b5b, 8 cores, signoff's default of 8 jobs) exited 0 in 28 min 52 s of wall time
 with 189 CPU-minutes (11,246 s user, 91 s system, from the shell's `time`), with nothing else on
-the machine. Both configurations ended SIGNOFF OPEN with every failure in signoff/pending.
-@@TWO_CORES@@
+the machine. Commit c087e7d changes only the model's fixed tap and the documents, and run J's
+figures are run I's except logic_bench (one failed case, code_15, in run I). Run J ran pinned to 6
+cores beside the two-core run below and exited 0 in 37 min 59 s with 200 CPU-minutes. Both
+configurations ended SIGNOFF OPEN in both runs, with every failure in signoff/pending.
+A clean clone of 15e8b5b restricted to two cores (`taskset -c 0,1`) exited 0 in 1 h 36 min 58 s
+with 191 CPU-minutes, within CI's 120 minutes, while `make plots` and then run J ran on the other
+six cores for its first 80 minutes. The run of 12505bd took 1 h 43 min there.
 
 Every transient deck ends with `rusage all`, so each run prints its transient time points, which do
 not move with the machine's speed. The table gives, for each bench of signoff/ambro.toml, the runs,

@@ -83,7 +83,7 @@ names that say which is which, and the errors of the model against the transisto
 
 ## Results
 
-From CI run I (commit 15e8b5b), extracted amplifier, other blocks schematic, nominal devices:
+From CI run J (commit c087e7d), extracted amplifier, other blocks schematic, nominal devices:
 
 | Corner | Undershoot, model | Undershoot, transistors | Error | Overshoot, model | Overshoot, transistors | Error |
 |---|---|---|---|---|---|---|

@@ -109,7 +109,7 @@ good. Start-ups into 1 uF with the fix, by hand to 300 us (nominal devices, extr
 In the same hand runs (edge charge still through 1 pF on the clock pin) the 100 pF start-ups at
 1 mA end on code 16 at the three corners, as before, and a restart with en low for 1 us at no load
 still ends on code 16. `make slow_trim` on the fixed circuit ends on code 16 with 1 uF at 1 mA
-(0.188%) and at 10 uA (0.224%). In CI run I the 100 nF case at 10 uA with slow_trim low peaks at
+(0.188%) and at 10 uA (0.224%). In CI run J the 100 nF case at 10 uA with slow_trim low peaks at
 1.198 to 1.230 V over the three corners and ends 0.18% to 0.43% from 1.2 V (rows board_peak and
 board_trim_error). The controller's bench carries the 1 uF case at 10 uA as slow_board_light, which
 ends on code 16.
