@@ -136,7 +136,7 @@ cores beside the two-core run below and exited 0 in 37 min 59 s with 200 CPU-min
 configurations ended SIGNOFF OPEN in both runs, with every failure in signoff/pending.
 A clean clone of 15e8b5b restricted to two cores (`taskset -c 0,1`) exited 0 in 1 h 36 min 58 s
 with 191 CPU-minutes, within CI's 120 minutes, while `make plots` and then run J ran on the other
-six cores for its first 80 minutes. The run of 12505bd took 1 h 43 min there.
+six cores for most of its first hour. The run of 12505bd took 1 h 43 min there.
 
 Every transient deck ends with `rusage all`, so each run prints its transient time points, which do
 not move with the machine's speed. The table gives, for each bench of signoff/ambro.toml, the runs,
