@@ -14,9 +14,15 @@ vref vref_src 0 {vref}
 rref vref_src vref 10k
 
 * FIXED TAP, 150 KOHM THEVENIN SOURCE WITH ITS 2 PF
-* Held at vref - 10 mV for four strobes, then 0.25 mV steps every 2 us up to
-* vref + 10 mV and back down, with a strobe 1 us into each step.
-btap tap_src 0 v = {vref} - 10m + 0.25m * (floor(max(time - 18u, 0) / 2u) <= 80 ? floor(max(time - 18u, 0) / 2u) : 160 - floor(max(time - 18u, 0) / 2u))
+* Held at vref - span for four strobes, then 0.25 mV steps every 2 us up to
+* vref + span and back down, with a strobe 1 us into each step. 5 mV covers the
+* nominal devices with room; the mismatch runs set 10 mV. A trip point outside
+* the span gives no crossing, and the run fails.
+.param span=5m
+.param steps_up={floor(2 * span / 0.25m + 0.5)}
+.csparam tstop={18u + 2u * (2 * steps_up + 2)}
+.csparam tdown={18u + 2u * (steps_up + 1)}
+btap tap_src 0 v = {vref} - {span} + 0.25m * (floor(max(time - 18u, 0) / 2u) <= {steps_up} ? floor(max(time - 18u, 0) / 2u) : {2 * steps_up} - floor(max(time - 18u, 0) / 2u))
 rtap tap_src fix 150k
 xctap fix 0 cap_cmim w=36.5u l=36.5u
 
@@ -37,12 +43,12 @@ ccmp cmp 0 5f
 * A 5 ns step limit keeps the StrongARM from flipping on the solver's long
 * steps at the strobe's falling edge.
 save v(vin) v(vref_src) v(above) v(tap_src) v(vref) v(fix) v(strobe) v(ready) v(load)
-tran 10n 344u 0 5n
+tran 10n $&tstop 0 5n
 meas tran vsupply find v(vin) at=2u
 let vhalf = vsupply/2
 meas tran t_up when v(above)=$&vhalf rise=1 td=18u
 meas tran v_up find v(tap_src) at=$&t_up
-meas tran t_down when v(above)=$&vhalf fall=1 td=180u
+meas tran t_down when v(above)=$&vhalf fall=1 td=$&tdown
 meas tran v_down find v(tap_src) at=$&t_down
 meas tran v_ref find v(vref_src) at=2u
 * Each trip point lies half a step short of the first step that flips out.

@@ -482,7 +482,7 @@ the quiescent current (no DC path), the DC path of the new node through rz in ev
 margin at 1 uF and 10 uA, which the reviewer put near 40 degrees by hand, where the loop bench reads
 39.8 degrees nominal.
 
-A fault of the third cut found in runs after it landed:
+Faults of the third cut found in runs after it landed:
 
 .. list-table::
    :header-rows: 1
@@ -497,3 +497,7 @@ A fault of the third cut found in runs after it landed:
      - serious
      - Release at good, and an NMOS follower on cz.
      - board_peak, board_trim_error, slow_trim runs, slow_board_light.
+   * - The first strobe, 16 cycles after rst_n, read the fixed tap 0.23% short at slow_cold.
+     - minor
+     - Wait of 20 cycles, 8 um tracking switch, comparator tail hold.
+     - first_decision.

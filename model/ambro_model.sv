@@ -31,7 +31,7 @@ module ambro_model #(
   localparam real UVLO_FALL = 2.0;
   localparam real VOUT_GOOD = 1.0;
   localparam real SINK_CURRENT = 100e-6;
-  localparam real TRACK_R = 5e3;  // Ohm, tracking switch on, 2 to 8 kOhm over the gate's range at tt
+  localparam real TRACK_R = 0.7e3;  // Ohm, tracking switch on, 0.26 to 1.2 kOhm over the gate's range at tt
   localparam real TRACK_DELAY = 2.8e-6;  // s from ready to the switch's earliest release
   localparam real FOLLOW_VT = 0.83;  // V, lag follower's threshold with its source near 1.5 V at tt
   localparam real FOLLOW_K = 250e-6;  // A/V^2, lag follower above its threshold at tt

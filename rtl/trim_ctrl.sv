@@ -12,7 +12,10 @@ module trim_ctrl (
     output logic       done
 );
 
-  localparam logic [9:0] START_LAST = 10'd7;
+  // 20 cycles from rst_n before the first trial: the loop's error after the start-up
+  // ramp decays with about 4 us at slow_cold, so the first strobe, 28 cycles (14 us
+  // at 2 MHz) after rst_n, reads the fixed tap within 0.1% of its settled level.
+  localparam logic [9:0] START_LAST = 10'd19;
   localparam logic [9:0] SETTLE_LAST = 10'd7;
   localparam logic [9:0] SLOW_SETTLE_LAST = 10'd1023;
 

@@ -44,9 +44,12 @@ xtrack_inv_p track_n track vin vin sg13_hv_pmos w=1u l=0.5u ng=1
 xtrack_inv_n track_n track vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 
 * TRACKING SWITCH
-* A transmission gate, because the gate node spans VIN - 0.5 V to 0.8 V.
-xtrack_p lag track_n gate vin sg13_hv_pmos w=1u l=0.5u ng=1
-xtrack_n lag track gate vss sg13_hv_nmos w=1u l=0.5u ng=1
+* A transmission gate, because the gate node spans VIN - 0.5 V to 0.8 V. Wide, so
+* that cz leaves at the gate's level and rz has no step to draw from the amplifier
+* after the release: at good, slow_cold, cz trailed the falling gate by 24 mV with
+* 1 um devices and by 1 mV with 8 um.
+xtrack_p lag track_n gate vin sg13_hv_pmos w=8u l=0.5u ng=1 ; 8 um, cz within 1 mV of the gate at good
+xtrack_n lag track gate vss sg13_hv_nmos w=8u l=0.5u ng=1
 
 * WIRE LOADS
 * The estimates return to VIN, which is AC ground.

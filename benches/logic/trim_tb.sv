@@ -65,6 +65,7 @@ module trim_case
   // SEQUENCE CHECKS
   // The controller changes its outputs on the rising edge and on reset only, so they are
   // read 100 ns after each clock edge.
+  localparam int START = 20;  // cycles from the release of rst_n to the first trial
   localparam int SETTLE = SLOW ? 1024 : 8;  // cycles a bit
   localparam real PERIOD = 2.0 * HALF;
 
@@ -91,7 +92,7 @@ module trim_case
 
   always @(negedge model.rst_n) strobes = 0;
 
-  // Strobe k opens cycle 8 + SETTLE + (k - 1) (SETTLE + 1) after the release, counting the
+  // Strobe k opens cycle START + SETTLE + (k - 1) (SETTLE + 1) after the release, counting the
   // first rising edge after it as cycle 1, and its trial bit is 4 - k. The bits above the
   // trial bit hold the decisions so far and the bits below it are clear.
   always @(posedge model.cmp_clk) begin
@@ -111,7 +112,7 @@ module trim_case
     real since;
     if (index == 0) begin
       since = $realtime - released_at;
-      if (since <= (7 + SETTLE) * PERIOD || since > (8 + SETTLE) * PERIOD)
+      if (since <= (START - 1 + SETTLE) * PERIOD || since > (START + SETTLE) * PERIOD)
         issue($sformatf("first strobe %0.0f ns after the release of rst_n", since));
     end else begin
       since = $realtime - strobe_at;

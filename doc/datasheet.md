@@ -179,15 +179,20 @@ the pass gate at VIN, so vout stays at ground. The sequence after en rises:
 3. reset_gen releases rst_n to the controller once ready is high and its detector sees vout good
    (row vout_at_reset gives vout at that instant). The vout-good flag is latched on the VIN side,
    so a later load step cannot assert rst_n again. Only ready falling does.
-4. The controller waits 8 clock cycles, then searches the five code bits from the MSB down. For
+4. The controller waits 20 clock cycles while vout settles at code 16, so that the first
+   decision reads the fixed tap within 0.1% of its settled level (row first_decision). Then it
+   searches the five code bits from the MSB down. For
    each bit it sets the trial bit, waits 8 cycles (1024 with slow_trim high), strobes the
    comparator for the high half of the next cycle and keeps the bit if vout is below the trip
    point. A bit takes 9 cycles, 4.5 us at 2 MHz. The 100 uA search sink draws from vout while the
    search runs, so a downward trial settles at no load too.
 5. After bit 0 the code gets one more cycle with busy high, so the VIN-side latches hold it. Then
-   trim_done is asserted, busy falls, the sink and the comparator turn off and cmp_clk parks low.
+   trim_done is asserted, busy falls, the sink and the comparator's preamp turn off and cmp_clk
+   parks low. The preamp's 1 uA tail then flows through a hold device to vss, which keeps the
+   preamp's input devices where they were, so their gate charge stays off the fixed tap and vout
+   does not dip when the search ends.
 
-From rst_n to trim_done the search takes 54 cycles (27 us at 2 MHz), and 5134 cycles (2.57 ms)
+From rst_n to trim_done the search takes 66 cycles (33 us at 2 MHz), and 5146 cycles (2.57 ms)
 with slow_trim high. The code is held in the VIN-side latches, so clk can stop after trim_done
 (trim_kept). A higher code selects a lower tap of the divider and so a higher vout.
 

@@ -48,7 +48,7 @@ These run in every case, on the signals of the model and its controller:
 - busy is the inverse of done whenever rst_n is high, read 100 ns after each clock edge, and
   cmp_clk is low after done.
 - Exactly five strobes come between the release of rst_n and done, and none after done.
-- The first strobe opens clock cycle 8 + S after the release and each further strobe comes S + 1
+- The first strobe opens clock cycle 20 + S after the release and each further strobe comes S + 1
   cycles after the one before, with S = 8 (1024 with slow_trim). Each strobe lasts the clock's
   high phase.
 - At strobe k the controller's code holds the decisions so far, the trial bit 4 - k set and the

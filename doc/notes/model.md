@@ -27,8 +27,8 @@ time, or STEP_NS/4 where a slow run sets STEP_NS).
 Cm is the gate-to-vout capacitance of the pass block less Cc, which has its own branch. The pass
 run reads that capacitance at 1 MHz, where rc lowers Cc's share by 1 / (1 + (w rc Cc)^2), so the
 same factor is taken off. The tracking switch is on until vout is good, and for at least 2.8 us
-after ready, with an on-resistance R_track of 5 kOhm (2 to 8 kOhm over the gate's range at tt, from
-an operating-point run of the two devices). The follower's V_f of 0.83 V and K_f of 250 uA/V^2 are
+after ready, with an on-resistance R_track of 0.7 kOhm (0.26 to 1.2 kOhm over the gate's range at
+tt, from an operating-point run of the two 8 um devices). The follower's V_f of 0.83 V and K_f of 250 uA/V^2 are
 fitted to a DC sweep of the device at tt with its source at 1.5 V. The divider's lead acts on
 changes of vout only, since a code change selects a tap that already sits at its level. The fixed
 tap lies in the same ladder under the lead capacitor as the code taps, so it carries the lead of

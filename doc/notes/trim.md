@@ -113,3 +113,68 @@ still ends on code 16. `make slow_trim` on the fixed circuit ends on code 16 wit
 1.198 to 1.230 V over the three corners and ends 0.18% to 0.43% from 1.2 V (rows board_peak and
 board_trim_error). The controller's bench carries the 1 uF case at 10 uA as slow_board_light, which
 ends on code 16.
+
+## First trim decision before the output settled
+
+The controller strobed bit 4 eight plus eight clock cycles after rst_n, while the loop was still
+bringing vout up to its level at code 16. On the circuits of commit 7f18cfa, bench first_strobe
+(start-up at 1 mA and 100 pF with the clock stopped at the first strobe, so the code stays at 16
+and vout settles there; `signoff sim`, nominal devices, extracted amplifier) reads the fixed tap at
+the first strobe 0.114% (tt), 0.229% (slow_cold) and 0.108% (fast_hot) short of its settled level,
+against the settling share of 0.1% in the plan's accuracy budget. vout itself was 0.83%, 1.43% and
+0.48% short. A chip whose settled fixed tap at code 16 lies above the trip by less than the
+shortfall keeps bit 4, every later trial lies above the trip, and the search ends on code 16 with
+the preset error kept.
+
+The row reads the fixed tap rather than vout because the comparator reads the fixed tap. It sits
+next to tap 16 in the same ladder under the lead capacitor, so it carries the divider's lead as fb
+does, and the part of vout's shortfall that the lead explains (vout approaching its level with the
+lead's time constant while fb already stands near vref) does not move the decision. What does is
+the loop's own error at fb, which still decayed at the first strobe.
+
+Cause, in three parts:
+
+- The wait. After rst_n the loop error decays with about 4 us at slow_cold (runs by hand of the
+  start-up deck with the controller held in its first wait). Eight cycles of wait and eight of
+  settling gave it 8 us.
+- cz left below the gate's level. With 1 um devices the tracking switch's resistance at slow_cold
+  (VIN 2.5 V, gate near 1.54 V) let cz trail the falling gate by 24 mV at good. From the release on,
+  rz carried that step as a current that the amplifier had to supply, with the 28 us of rz cz. (The
+  switch opens at good, 11.53 us in at slow_cold with nominal devices.)
+- The dip after the search. When load fell at done, the comparator's preamp went dark and its tail
+  node rose to VIN. The input devices' gate charge, about 0.1 pC, went into the fixed tap, the whole
+  ladder stood 7 mV high, and vout dipped 3% and took 5 us to come back. That dip set settle_time,
+  and the trimmed output was read inside its tail. A later done makes both worse.
+
+Fix:
+
+- rtl/trim_ctrl.sv waits 20 cycles after rst_n before the first trial, so the first strobe comes
+  28 cycles (14 us at 2 MHz) after rst_n. The search now takes 66 cycles.
+- The tracking switch's devices are 8 um wide. cz is within 1 mV of the gate at good at slow_cold.
+- In the comparator a hold device (twice an input device, gate on vref) and a switch on load_n take
+  the 1 uA tail while load is low, so the tail node stays one VSG above the inputs. The tail's 1 uA
+  now flows after trim too: iq rises by 1.0 uA at tt (30.68 uA, `signoff sim` of the iq bench).
+
+After the fix, bench first_strobe reads 0.016% (tt), 0.002% (slow_cold) and 0.007% (fast_hot) for
+the fixed tap, and 0.14%, 0.24% and 0.015% for vout. The startup bench with nominal devices gives
+settle_us 40.55 (tt), 43.55 (slow_cold) and 39.55 us (fast_hot), each equal to done, since the dip
+is gone, and trim errors of 0.108%, 0.150% and 0.085% on code 16 at all three corners.
+
+Attempts on the way, in hand runs of the startup deck (nominal devices, extracted amplifier), read
+against runs with the controller held in its first wait to 200 us, through windows that took in
+clock edges (so about 0.03% harsher than the bench):
+
+| Change | First decision tt / slow_cold / fast_hot | trim_error at tt | settle_us at tt |
+|---|---|---|---|
+| none (8 cycles) | 0.164 / 0.260 / 0.118% | 0.170% | 40.9 |
+| wait of 16 cycles | 0.074 / 0.128 / 0.057% | 0.274% | 44.8 |
+| wait of 20 cycles | 0.055 / 0.097 / 0.042% | 0.403% | 46.8 |
+| wait of 24 cycles | 0.045 / 0.083 / 0.033% | 0.643% | 48.8 |
+| 8 um switch, 8 cycles | 0.158 / 0.231 / not run | 0.166% | 40.8 |
+| 8 um switch and 20 cycles | 0.048 / 0.071 / 0.036% | 0.401% | 46.8 |
+| the same and the tail hold | 0.053 / 0.067 / 0.036% | 0.109% | 40.6 |
+
+A longer wait alone moved done into the dip, so the output read at the end of the startup deck
+missed trim_half_step (at most 0.2% at tt), and settle_time grew by the full wait. The wider switch
+alone halved cz's step at the first strobe but left the decay of the loop error. Only with the tail hold does the
+longer wait cost nothing at the end of the search.
