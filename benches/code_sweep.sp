@@ -44,10 +44,11 @@ cload vout 0 100p
 
 .control
 save v(vout) v(xdut.fix) v(vref) v(xdut.load)
-* Steps of at most 20 ns: with the extracted amplifier and 50 ns, the run
-* stopped at ready with "timestep too small" at vref.
+* Steps of at most 15 ns: with the extracted amplifier and 50 ns, and with the
+* comparator's preamp biased from ready on and 20 ns, the run stopped at ready
+* with "timestep too small" at vref.
 let sweep_end = start + 32 * slot
-tran 5n $&sweep_end 0 20n
+tran 5n $&sweep_end 0 15n
 
 * A run that stopped early reads no code.
 let end_at = time[length(time) - 1]

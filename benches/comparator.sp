@@ -8,6 +8,7 @@ xbias vin 0 vin ready ip_ota ip_cmp ip_sink ip_rst ip_shu1 ip_shu2 bias
 xdota ip_ota ip_ota 0 0 sg13_hv_nmos w=2u l=2u
 xdsink ip_sink ip_sink 0 0 sg13_hv_nmos w=2u l=2u
 xdrst ip_rst ip_rst 0 0 sg13_hv_nmos w=2u l=2u
+xdshu1 ip_shu1 ip_shu1 0 0 sg13_hv_nmos w=2u l=2u
 
 * REFERENCE, 10 kOHM SOURCE
 vref vref_src 0 {vref}
@@ -27,22 +28,19 @@ rtap tap_src fix 150k
 xctap fix 0 cap_cmim w=36.5u l=36.5u
 
 * CONTROLLER SIDE, VOUT LEVELS THROUGH 1 KOHM AND 2 NS EDGES
-vbusy busy_src 0 pwl(0 0 8u 0 8.002u {vclk})
-rbusy busy_src busy 1k
 vclk clk_src 0 pulse(0 {vclk} 11u 2n 2n 250n 2u)
 rclk clk_src cmp_clk 1k
-xload vin 0 vout busy ready ip_shu1 load shift_up
 xstrobe vin 0 vout cmp_clk ready ip_shu2 strobe shift_up
 
 * DEVICE UNDER TEST AND ITS LOAD
-xcmp vin 0 fix vref strobe load ip_cmp above comparator
+xcmp vin 0 fix vref strobe ip_cmp above comparator
 xdown vout 0 above cmp shift_down
 ccmp cmp 0 5f
 
 .control
 * A 5 ns step limit keeps the StrongARM from flipping on the solver's long
 * steps at the strobe's falling edge.
-save v(vin) v(vref_src) v(above) v(tap_src) v(vref) v(fix) v(strobe) v(ready) v(load)
+save v(vin) v(vref_src) v(above) v(tap_src) v(vref) v(fix) v(strobe) v(ready)
 tran 10n $&tstop 0 5n
 meas tran vsupply find v(vin) at=2u
 let vhalf = vsupply/2

@@ -22,11 +22,11 @@ xmux 0 vout t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + low high low high low high low high high low fb trim_mux
 
 * COMPARATOR, SEARCH IDLE
-* With load low the preamp's tail has no path to ground, so the bias mirror
-* holds it at VIN; the bench ties it there.
-vtail ip_cmp vin 0
+* The preamp is biased whenever the bias runs; the bench gives it the bias
+* block's 1 uA tail.
+itail vin ip_cmp 1u
 vstrobe strobe 0 0
-xcomparator vin 0 fix vref strobe load ip_cmp above comparator
+xcomparator vin 0 fix vref strobe ip_cmp above comparator
 
 .control
 save v(vout) v(fix) v(fb) v(xdivider.sink_gate)

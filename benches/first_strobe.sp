@@ -20,18 +20,24 @@ rref ref_src vref 10k
 vclk clk_src 0 pulse(0 {vclk} {clock_start} 2n 2n {clock_half - 2n} {2 * clock_half})
 rslow slow_trim 0 10k
 
-* CLOCK STOPPED AT THE FIRST STROBE
-* seen is charged within nanoseconds of the first rise of cmp_clk and holds, so the
-* clock stops in the first strobe and the rising edge that would write the next
-* trial code never comes: the code stays at 16, busy and the search sink stay on,
-* and vout goes on to its settled level at the preset code. The strobe itself is
-* cut short, and its decision is not read.
-vseen_src seen_src 0 1.2
-sseen seen_src seen xdut.cmp_clk 0 seen_gate
-.model seen_gate sw vt=0.6 vh=0.05 ron=10k roff=1e12
+* CLOCK STOPPED AFTER THE FIRST STROBE
+* seen is set within nanoseconds of the first rise of cmp_clk, and stop once the
+* bench clock is low again, so the strobe keeps its whole high phase. Both hold
+* themselves. The rising edge that would write the next trial code never comes:
+* the code stays at 16, busy and the search sink stay on, and vout goes on to its
+* settled level at the preset code.
+vlatch latch_src 0 1.2
+sseen latch_src seen xdut.cmp_clk 0 latch_gate
+sseen_hold latch_src seen seen 0 latch_gate
 cseen seen 0 1p
 rseen seen 0 1g
-sclk clk_src clk 0 seen clock_gate
+bstop_set stop_set 0 v = 1.2 * (v(seen) > 0.6) * (v(clk_src) < 0.6)
+sstop latch_src stop stop_set 0 latch_gate
+sstop_hold latch_src stop stop 0 latch_gate
+cstop stop 0 1p
+rstop stop 0 1g
+.model latch_gate sw vt=0.6 vh=0.05 ron=10k roff=1e12
+sclk clk_src clk 0 stop clock_gate
 .model clock_gate sw vt=-0.6 vh=0.05 ron=1k roff=1e12
 rclk_hold clk 0 100k
 
@@ -44,7 +50,7 @@ cload vout 0 100p
 * CONTROLLER EDGE CHARGE
 * As in the startup deck, and stopped with the clock.
 vedge edge 0 pulse(0 1 {clock_start} 1n 1n 0 {clock_half})
-bedge vout 0 i = 0.375m * v(edge) * max(v(vout), 0) * (v(seen) < 0.6)
+bedge vout 0 i = 0.375m * v(edge) * max(v(vout), 0) * (v(stop) < 0.6)
 
 * PIN LOADS
 cdone trim_done 0 20f
@@ -58,10 +64,13 @@ ccode4 trim_code4 0 20f
 save v(vout) v(xdut.xanalog.fix) v(trim_code0) v(trim_code1) v(trim_code2) v(trim_code3) v(trim_code4) v(xdut.rst_n) v(xdut.cmp_clk)
 
 * RUN
-* After the clock stops the solver takes its longest steps, so the 70-odd us of
-* settling cost little. From 60 to 160 us the fixed tap still moved by 0.02% at
-* slow_cold in a run to 200 us, and by under 0.005% from 100 us on.
-tran 5n 100u 0 50n
+* After the clock stops the solver takes its longest steps, so the long settling
+* costs little. What is left of the loop's error at the strobe is mostly cz still
+* off the gate's level, which rz cz (28 us) takes out, with an overshoot of the
+* fixed tap near 50 us on the way. The settled level is therefore read at 299 to
+* 300 us: at tt the fixed tap stood at 0.59802 V at 200 us and 0.59804 V at
+* 299 us, in a copy of this deck whose clock stopped before the strobe.
+tran 5n 300u 0 50n
 
 * FIRST STROBE
 * Strobes count from the release of rst_n, as in the startup deck.
@@ -75,8 +84,8 @@ meas tran vout_strobe1_v avg v(vout) from=$&before to=$&strobe1_at
 meas tran fix_strobe1_v avg v(xdut.xanalog.fix) from=$&before to=$&strobe1_at
 
 * SETTLED AT THE PRESET CODE
-meas tran vout_settled_v avg v(vout) from=99u to=100u
-meas tran fix_settled_v avg v(xdut.xanalog.fix) from=99u to=100u
+meas tran vout_settled_v avg v(vout) from=299u to=300u
+meas tran fix_settled_v avg v(xdut.xanalog.fix) from=299u to=300u
 let held_code = (v(trim_code0)[length(time)-1] gt 0.6) + 2 * (v(trim_code1)[length(time)-1] gt 0.6) + 4 * (v(trim_code2)[length(time)-1] gt 0.6) + 8 * (v(trim_code3)[length(time)-1] gt 0.6) + 16 * (v(trim_code4)[length(time)-1] gt 0.6)
 print held_code first_strobe_us
 

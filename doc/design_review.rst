@@ -499,5 +499,6 @@ Faults of the third cut found in runs after it landed:
      - board_peak, board_trim_error, slow_trim runs, slow_board_light.
    * - The first strobe, 16 cycles after rst_n, read the fixed tap 0.23% short at slow_cold.
      - minor
-     - Wait of 20 cycles, 8 um tracking switch, comparator tail hold.
+     - Wait of 20 cycles, 8 um tracking switch, comparator preamp always biased, 250 fF VIN
+       feed-forward to the fixed tap.
      - first_decision.

@@ -44,8 +44,15 @@ xlatch4 vin vss vout code4_n load ready sel4_n sel4 shift_latch
 * SEARCH CONTROL
 xload vin vss vout busy ready ip_shu1 load shift_up
 xstrobe vin vss vout cmp_clk ready ip_shu2 strobe shift_up
-xcomparator vin vss fix vref strobe load ip_cmp above comparator
+xcomparator vin vss fix vref strobe ip_cmp above comparator
 xresult vout vss above cmp shift_down
+
+* SUPPLY FEED-FORWARD INTO THE LADDER
+* VIN ripple coupled into the fixed tap reaches fb through the ladder and
+* cancels part of the loop's own supply ripple at 10 kHz: without it the PSRR at
+* slow_cold is 39.2 dB, with it 45.2 dB. A larger capacitor cancels more at
+* slow_cold, towards a null near 18 um of side (trim notes).
+xcrip fix vin cap_cmim w=13u l=13u ; 250 fF, well short of the deepest cancellation at slow_cold
 xreset vin vss vout ready ip_rst rst_n good reset_gen
 
 .ends

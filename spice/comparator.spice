@@ -1,12 +1,13 @@
-.subckt comparator vin vss inp inm strobe load ip out
+.subckt comparator vin vss inp inm strobe ip out
 
 * REFERENCE FILTER
 xcref inm vss cap_cmim w=36.5u l=36.5u ; 2 pF on vref
 
 * PREAMP
-* ip is the 1 uA tail from the bias block. The load switch at the foot of the
-* loads passes it while load is high; while load is low it flows through the tail
-* hold below, and the preamp is dark.
+* ip is the 1 uA tail from the bias block, and the preamp is biased whenever the
+* bias runs, so its tail node stays one VSG above the inputs. A tail node let go
+* to VIN after the search would couple about 0.1 pC through the input device's
+* gate into the fixed tap and stand the ladder 7 mV high.
 * Diode loads with a cross-coupled share of 0.7 give a gain near 15 with an
 * output time constant of a few hundred ns, so the latch's kickback is gone by
 * the next strobe and leaves no hysteresis.
@@ -16,20 +17,9 @@ xdia pa pa foot vss sg13_hv_nmos w=2u l=20u ; strong inversion, low gm against t
 xdib pb pb foot vss sg13_hv_nmos w=2u l=20u
 xcra pa pb foot vss sg13_hv_nmos w=1.4u l=20u
 xcrb pb pa foot vss sg13_hv_nmos w=1.4u l=20u
-xfoot foot load vss vss sg13_hv_nmos w=2u l=0.5u
+xfoot foot vin vss vss sg13_hv_nmos w=2u l=0.5u ; always on; its drop is part of the loads' sizing
 xcpa pa vss cap_cmim w=8u l=8u ; damps the kickback
 xcpb pb vss cap_cmim w=8u l=8u
-
-* TAIL HOLD
-* While load is low the tail current flows through xhold instead, so node ip stays
-* one VSG above the inputs. Left to rise to VIN, it coupled about 0.1 pC through
-* the input device's gate into the fixed tap each time load fell, and the whole
-* ladder stood 7 mV high, so vout dipped 3% after every search and took 5 us to
-* return.
-xhold hold inm ip ip sg13_hv_pmos w=32u l=4u ; twice an input device: its VSG at 1 uA is theirs at 0.5 uA
-xhold_sw hold load_n vss vss sg13_hv_nmos w=1u l=0.5u
-xload_np load_n load vin vin sg13_hv_pmos w=1u l=0.5u
-xload_nn load_n load vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * STRONGARM LATCH
 xclkp clkb strobe vin vin sg13_hv_pmos w=2u l=0.5u

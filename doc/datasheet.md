@@ -187,10 +187,9 @@ the pass gate at VIN, so vout stays at ground. The sequence after en rises:
    point. A bit takes 9 cycles, 4.5 us at 2 MHz. The 100 uA search sink draws from vout while the
    search runs, so a downward trial settles at no load too.
 5. After bit 0 the code gets one more cycle with busy high, so the VIN-side latches hold it. Then
-   trim_done is asserted, busy falls, the sink and the comparator's preamp turn off and cmp_clk
-   parks low. The preamp's 1 uA tail then flows through a hold device to vss, which keeps the
-   preamp's input devices where they were, so their gate charge stays off the fixed tap and vout
-   does not dip when the search ends.
+   trim_done is asserted, busy falls, the sink turns off and cmp_clk parks low. The comparator's
+   preamp stays biased (1 uA) whenever the bias runs, so its input devices never move and their
+   gate charge stays off the fixed tap; vout does not dip when the search ends.
 
 From rst_n to trim_done the search takes 66 cycles (33 us at 2 MHz), and 5146 cycles (2.57 ms)
 with slow_trim high. The code is held in the VIN-side latches, so clk can stop after trim_done
@@ -201,11 +200,14 @@ after en rises at 1.05 us:
 
 | Event | Time from t = 0 |
 |---|---|
-| ready rises | 3.88 us |
-| rst_n released | 8.65 us |
-| trim_done asserted | 35.60 us |
+| ready rises | 3.86 us |
+| rst_n released | 8.99 us |
+| first strobe | 22.60 us |
+| trim_done asserted | 41.60 us |
 
-The final code there is 16 with an output error of 0.170%.
+The final code there is 16 with an output error of 0.108%. The first strobe's instant is from the
+startup bench's run at tt with nominal devices (`signoff sim`, commit fd458df); the plot run has
+the same rst_n and trim_done.
 
 ## Stability range
 
@@ -289,14 +291,14 @@ guard of the start-up's peak and not as a use of slow_trim low.
 
 ## Plots
 
-The plots are drawn by `make plots`, which runs tools/plots.py, on the circuits, decks and model of commit 15e8b5b, which c087e7d changes only in the model's fixed tap.
+The plots are drawn by `make plots`, which runs tools/plots.py, on the circuits, decks and model of commit fd458df.
 Each plot starts its own `signoff sim` run with nominal devices. The waveforms come from a copy of
 the run deck that signoff leaves in the run folder, with a wrdata line added to its control block.
 Wall times are in the plot notes.
 
 ![Load step](plots/load_step.png)
 
-Load step at tt (`signoff sim signoff/ambro.toml load_step --corner tt --samples 0`, commit 15e8b5b,
+Load step at tt (`signoff sim signoff/ambro.toml load_step --corner tt --samples 0`, commit fd458df,
 extracted ota), vout and the pass gate, with the model's vout from the model bench at tt
 (`signoff sim signoff/ambro.toml model --corner tt --samples 0`, same commit, parameters from block
 runs on the extracted ota). The model applies the step 60 us after en, once its own trim is done,
@@ -309,20 +311,20 @@ on for 1 us, before the step.
 Phase margin over the grid of load current and board capacitance at the three corners, read from
 the figures that the loop bench prints (`signoff sim signoff/ambro.toml loop --corner
 tt,slow_cold,fast_hot --samples 0 --at iload=10u,200u,20m --at cext=1f,300p,1n,3n,30n,300n,600n,1u`,
-commit 15e8b5b, extracted ota, nominal devices). None of the 72 points lies below 35 degrees, and
+commit fd458df, extracted ota, nominal devices). None of the 72 points lies below 35 degrees, and
 the lowest is 39.46 degrees at tt with 1 uF and 10 uA.
 
 ![PSRR](plots/psrr.png)
 
 PSRR at tt, 20 mA, 100 pF (`signoff sim signoff/ambro.toml psrr --corner tt --samples 0`,
-commit 15e8b5b, extracted ota). The copy of the deck sweeps 10 Hz to 100 MHz with the loop closed, wider than the
+commit fd458df, extracted ota). The copy of the deck sweeps 10 Hz to 100 MHz with the loop closed, wider than the
 bench's own 1 kHz to 100 kHz, and the plot checks that its 10 kHz point agrees with the bench's
 figure within 0.1 dB.
 
 ![Start-up and trim](plots/startup.png)
 
 Start-up and trim at tt, 1 mA, 100 pF (`signoff sim signoff/ambro.toml startup --corner tt
---samples 0 --at load_ma=1`, commit 15e8b5b, extracted ota): en and ready, vout, rst_n and trim_done, and the
+--samples 0 --at load_ma=1`, commit fd458df, extracted ota): en and ready, vout, rst_n and trim_done, and the
 code decoded from trim_code[4:0].
 
 ![Error amplifier layout](ota_layout.png)

@@ -86,7 +86,9 @@ code 16 and no step down at tt (signoff sim code_sweep, schematic).
 In the first CI run with the amplifier's layout key, the code sweep at tt stopped at 8.2 us, when
 ready releases the gate, with "timestep too small" at vref, and the drive bench at fast_hot ran
 for over 15 minutes where tt took 3. The code sweep now limits its steps to 20 ns (it was 50 ns)
-and runs to the end in 159 s at tt with code 16 and no step down. The drive bench's steps were
+and runs to the end in 159 s at tt with code 16 and no step down. With the comparator's preamp
+biased from ready on, it stopped there again at 3.89 us; 15 ns steps run it through (static code 16,
+no step down, 36,019 time points at tt against 30,069). The drive bench's steps were
 limited to 2 ns by its print step; they are now 20 ns at most, which runs all three corners in
 78 CPU-seconds. At tt the gate currents moved from 9.11 uA and 7.89 uA to 9.29 uA and 8.11 uA on a
 50 mV step, and from 16.46 uA and 13.60 uA to 16.45 uA and 13.60 uA through C1 and C2 (extracted
@@ -155,3 +157,35 @@ nominal) took 14,010 time points against 21,976, released rst_n at 8.65 us again
 ended on code 16 with 0.170% against 0.132%. The error is read 16.4 us after done in place of
 16.9 us, inside the tail of the gate network. The iq and trim_hold decks keep the 1 pF, because
 their clock stops with trim_done, and vin_ramp was not changed.
+
+## First strobe against its settled level
+
+The startup deck cannot give vout's settled level at code 16, since the code moves right after the
+first strobe. benches/first_strobe.sp runs the same start-up (1 mA, 100 pF, slow_trim low) and
+stops the bench clock after the first strobe: a latch in the bench is set when cmp_clk first rises
+after rst_n, and a second one opens the clock's switch once the bench clock is low again, so the
+strobe keeps its whole high phase. The rising edge that would write the next trial code never
+comes, so the code stays at 16 with busy and the search sink on, as during the real wait. The edge
+charge stops with the clock.
+
+Both readings are averages over windows with no clock edge in them: the 200 ns before the strobe,
+as in the startup deck, and 299 to 300 us, long after the clock has stopped. The loop's error at
+the strobe is mostly cz still off the gate's level, which rz cz takes out with 28 us, and the fixed
+tap overshoots near 50 us on the way, so a reading at 100 us came out 0.05% to 0.08% lower than one
+at 300 us. In a copy whose clock stopped 0.3 us before the strobe, so that no strobe came, the
+shortfall read 0.053% (tt) and 0.068% (slow_cold) against the deck's 0.068% and 0.083%: the
+strobe's own kickback adds about 0.015%. A first version of the deck cut the strobe short within
+nanoseconds and read the settled level at 99 to 100 us; its figures differ from these by up to
+0.08%.
+
+Once the clock stops the solver takes long steps, so a run costs little more than the start-up up
+to the strobe. If the code is not 16 at the end the deck prints no shortfall, and the row fails.
+
+## Comparator sweep span
+
+The comparator deck held the fixed tap 10 mV below vref and stepped it 0.25 mV every 2 us to 10 mV
+above and back, 344 us at a 5 ns step limit, about 104,000 time points a run. Nominal trip points
+lie within 0.125 mV of vref at tt and fast_hot, so the rows of signoff/ambro.toml now sweep 5 mV
+either side (184 us, 54,566 points at tt), and the seeds configuration sets 10 mV with its 30
+samples, whose trip points spread over several mV. A trip point outside the span gives no crossing
+and the run fails.

@@ -9,21 +9,21 @@ installs it into a venv under build/plots/.
 
 ## Wall times
 
-The last `make plots`, on the circuits of commit 15e8b5b in the working checkout, took 609 s for
-its eight steps, pinned to 6 of the machine's 8 cores (of which the script used at most 2), while a
-CI run pinned to the other 2 cores shared the machine. Each line is one step, as the script logs it in
-build/plots/times.txt.
+The last `make plots`, on the circuits of commit fd458df in the working checkout, took 635 s for
+its eight steps, pinned to 2 of the machine's 8 cores (`taskset -c 6,7`; the script used at most
+2), while the CI run of the same commit used the machine's cores. Each line is one step, as the
+script logs it in build/plots/times.txt.
 
 | Step | Seconds |
 |---|---|
-| `signoff sim` load_step at tt | 66 |
-| ngspice on the copy of the load_step deck | 69 |
-| `signoff sim` model at tt | 90 |
-| `signoff sim` loop at three corners, 72 points, `-j 2` | 102 |
+| `signoff sim` load_step at tt | 71 |
+| ngspice on the copy of the load_step deck | 62 |
+| `signoff sim` model at tt | 97 |
+| `signoff sim` loop at three corners, 72 points, `-j 2` | 126 |
 | `signoff sim` psrr at tt | 4 |
 | ngspice on the copy of the psrr deck | 2 |
-| `signoff sim` startup at tt, 1 mA | 139 |
-| ngspice on the copy of the startup deck | 137 |
+| `signoff sim` startup at tt, 1 mA | 152 |
+| ngspice on the copy of the startup deck | 117 |
 
 ## Figures of the plot runs
 
@@ -31,11 +31,11 @@ These runs hold nominal devices, so they differ from the CI run's worst cases wi
 
 | Plot run | Figure |
 |---|---|
-| load_step at tt | undershoot 103.0 mV, overshoot 136.0 mV |
-| model at tt | model: undershoot 103.7 mV, overshoot 148.8 mV; transistors: 103.0 mV and 136.0 mV |
+| load_step at tt | undershoot 104.2 mV, overshoot 135.8 mV |
+| model at tt | model: undershoot 103.9 mV, overshoot 148.9 mV; transistors: 104.2 mV and 135.8 mV |
 | loop at three corners, 72 points | no point below 35 degrees, lowest 39.46 degrees at tt with 1 uF and 10 uA |
 | psrr at tt | within 0.1 dB of the bench's own 10 kHz figure (the script's check) |
-| startup at tt, 1 mA | ready at 3.88 us, rst_n at 8.65 us, trim_done at 35.60 us, code 16, error 0.170% |
+| startup at tt, 1 mA | ready at 3.86 us, rst_n at 8.99 us, trim_done at 41.60 us, code 16, error 0.108% |
 
 ## Notes
 

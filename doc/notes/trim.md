@@ -151,18 +151,38 @@ Fix:
 - rtl/trim_ctrl.sv waits 20 cycles after rst_n before the first trial, so the first strobe comes
   28 cycles (14 us at 2 MHz) after rst_n. The search now takes 66 cycles.
 - The tracking switch's devices are 8 um wide. cz is within 1 mV of the gate at good at slow_cold.
-- In the comparator a hold device (twice an input device, gate on vref) and a switch on load_n take
-  the 1 uA tail while load is low, so the tail node stays one VSG above the inputs. The tail's 1 uA
-  now flows after trim too: iq rises by 1.0 uA at tt (30.68 uA, `signoff sim` of the iq bench).
+- The comparator's preamp is biased whenever the bias runs (its foot switch is on at all times), so
+  its tail node stays one VSG above the inputs and the input devices' gate charge never moves. Its
+  1 uA now flows after trim too, so iq rises by about 1 uA (30.68 uA at tt, `signoff sim`).
+- A 250 fF cap_cmim from VIN to the fixed tap, for the PSRR that the parked pair used to give (below).
 
-After the fix, bench first_strobe reads 0.016% (tt), 0.002% (slow_cold) and 0.007% (fast_hot) for
-the fixed tap, and 0.14%, 0.24% and 0.015% for vout. The startup bench with nominal devices gives
-settle_us 40.55 (tt), 43.55 (slow_cold) and 39.55 us (fast_hot), each equal to done, since the dip
-is gone, and trim errors of 0.108%, 0.150% and 0.085% on code 16 at all three corners.
+The dark preamp had given the PSRR an accidental share. Parked with its tail node at VIN, the input
+pair's channels coupled VIN into the fixed tap, and through the ladder that cancels part of the
+loop's own supply ripple at 10 kHz. A first version of the fix held the tail node with a hold
+device (twice an input device, gate on vref, switched on by load low) instead. The CI run of commit
+fd458df, which had that hold and no capacitor, read 38.99 dB at slow_cold sample 2, 5 of 15 values
+under 40 dB (run K: 44.2 dB at worst). The psrr bench at slow_cold with nominal devices (run folder
+copies, `ngspice` by hand) read 43.59 dB with the hold's switch kept off, and 39.18 to 39.24 dB
+whenever the tail current flowed: through the hold, through the pair with its foot kept on, through
+the pair with its loads pulled down, or through a 1.4 MOhm resistor from the tail node with the
+hold off. With every gate of the comparator on an ideal 0.6 V it read 39.18 dB too. So 39.2 dB is
+the loop's own figure at slow_cold, under the 40 dB row. A capacitor from VIN to the fixed tap now
+gives the cancellation on purpose and in every state. With the hold version, 200 fF gave 43.5 dB,
+250 fF 45.2 dB and 460 fF 55.3 dB at slow_cold, so the cancellation deepens towards about 18 um of
+side, and 13 um (250 fF) stays short of it.
+
+The hold version also stopped the code sweep at tt at 3.9 us, as the bias came up, on a too-small
+time step at vref, with the hold's gate on vref and on vss alike; with the gate on the fixed tap it
+ran. Keeping the preamp biased needs no new device, and the sweep runs.
+
+After the fix, bench first_strobe reads 0.068% (tt), 0.083% (slow_cold) and 0.060% (fast_hot) for
+the fixed tap, and 0.19%, 0.32% and 0.10% for vout (`signoff sim`, nominal devices). The startup
+bench with nominal devices gives settle_us 40.55 us at tt, equal to done since the dip is gone,
+and a trim error of 0.106% on code 16.
 
 Attempts on the way, in hand runs of the startup deck (nominal devices, extracted amplifier), read
 against runs with the controller held in its first wait to 200 us, through windows that took in
-clock edges (so about 0.03% harsher than the bench):
+clock edges. The last row is the first version of the fix, with the tail hold:
 
 | Change | First decision tt / slow_cold / fast_hot | trim_error at tt | settle_us at tt |
 |---|---|---|---|
@@ -172,9 +192,9 @@ clock edges (so about 0.03% harsher than the bench):
 | wait of 24 cycles | 0.045 / 0.083 / 0.033% | 0.643% | 48.8 |
 | 8 um switch, 8 cycles | 0.158 / 0.231 / not run | 0.166% | 40.8 |
 | 8 um switch and 20 cycles | 0.048 / 0.071 / 0.036% | 0.401% | 46.8 |
-| the same and the tail hold | 0.053 / 0.067 / 0.036% | 0.109% | 40.6 |
+| the same and a tail hold | 0.053 / 0.067 / 0.036% | 0.109% | 40.6 |
 
 A longer wait alone moved done into the dip, so the output read at the end of the startup deck
 missed trim_half_step (at most 0.2% at tt), and settle_time grew by the full wait. The wider switch
-alone halved cz's step at the first strobe but left the decay of the loop error. Only with the tail hold does the
-longer wait cost nothing at the end of the search.
+alone halved cz's step at the first strobe but left the decay of the loop error. Only without the
+dip does the longer wait cost nothing at the end of the search.
