@@ -67,10 +67,11 @@ save v(vout) v(xdut.xanalog.fix) v(trim_code0) v(trim_code1) v(trim_code2) v(tri
 * After the clock stops the solver takes its longest steps, so the long settling
 * costs little. What is left of the loop's error at the strobe is mostly cz still
 * off the gate's level, which rz cz (28 us) takes out, with an overshoot of the
-* fixed tap near 50 us on the way. The settled level is therefore read at 299 to
-* 300 us: at tt the fixed tap stood at 0.59802 V at 200 us and 0.59804 V at
-* 299 us, in a copy of this deck whose clock stopped before the strobe.
-tran 5n 300u 0 50n
+* fixed tap near 50 us on the way. The settled level is therefore read at 199 to
+* 200 us: at tt the fixed tap stood at 0.59802 V at 200 us and 0.59804 V at
+* 299 us, in a copy of this deck run to 300 us whose clock stopped before the
+* strobe.
+tran 5n 200u 0 50n
 
 * FIRST STROBE
 * Strobes count from the release of rst_n, as in the startup deck.
@@ -84,8 +85,8 @@ meas tran vout_strobe1_v avg v(vout) from=$&before to=$&strobe1_at
 meas tran fix_strobe1_v avg v(xdut.xanalog.fix) from=$&before to=$&strobe1_at
 
 * SETTLED AT THE PRESET CODE
-meas tran vout_settled_v avg v(vout) from=299u to=300u
-meas tran fix_settled_v avg v(xdut.xanalog.fix) from=299u to=300u
+meas tran vout_settled_v avg v(vout) from=199u to=200u
+meas tran fix_settled_v avg v(xdut.xanalog.fix) from=199u to=200u
 let held_code = (v(trim_code0)[length(time)-1] gt 0.6) + 2 * (v(trim_code1)[length(time)-1] gt 0.6) + 4 * (v(trim_code2)[length(time)-1] gt 0.6) + 8 * (v(trim_code3)[length(time)-1] gt 0.6) + 16 * (v(trim_code4)[length(time)-1] gt 0.6)
 print held_code first_strobe_us
 

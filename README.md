@@ -51,7 +51,11 @@ the model and a reset test in Icarus (logic notes), and goes through the kit's s
 The third cut keeps the second cut's amplifier and changes the pass gate's network: 400 kOhm and
 70 pF from the gate to VIN, the capacitor switched onto the gate until vout is good (and for at
 least 2.8 us after ready) and lifted by a follower behind a rising gate, and 3 kOhm in series with
-Cc (loop notes, Third cut). It meets phase_margin over the 216 values with the
+Cc (loop notes, Third cut). The controller waits 20 clock cycles after rst_n (the plan gives 8),
+so that the first decision reads the fixed tap within 0.1% of its settled level (row
+first_decision); the comparator's preamp is biased whenever the bias runs (the plan turns it off
+with load), and a 250 fF capacitor from VIN to the fixed tap carries part of the PSRR at slow_cold
+(trim notes, First trim decision before the output settled). It meets phase_margin over the 216 values with the
 extracted amplifier. Its cost is a slow tail after a large load step: after 10 uA to 20 mA at tt
 vout stands about 3% low 1 us after the edge and 1.5% low 19 us after it, recovering with a time
 constant of about 28 us (datasheet, Recovery after a load step). Every locked row is met. The plan's gate-drive rows, the amplifier's own
@@ -69,108 +73,111 @@ benches slower and stopped the code sweep, so the spread one is kept (layout not
 
 ## Results
 
-Run J is `.ci/run` on a clean clone of commit c087e7d, with an empty HOME, on 6 of the machine's 8
-cores. Every figure below is from run J. Every bench that holds the error amplifier simulates its extracted
+Run L is `.ci/run` on a clean clone of commit 3eee483, with an empty HOME, on the machine's 8
+cores. Every figure below is from run L. Every bench that holds the error amplifier simulates its extracted
 layout; the other blocks are schematics with the kit's junction areas and estimated wire loads.
 Figures are the worst case over the row's corners and mismatch samples.
 
 | Row | Limit | Figure (worst) | Where | Status |
 |---|---|---|---|---|
-| vout_typical | at most 1% | 0.170% | tt | met |
-| vout_corners | at most 1% | 0.170% | tt | met |
-| trim_error | at most 1% | 0.549% | fast_hot, sample 9 (30 runs) | met |
+| vout_typical | at most 1% | 0.106% | tt | met |
+| vout_corners | at most 1% | 0.143% | slow_cold | met |
+| trim_error | at most 1% | 0.584% | fast_hot, sample 9 (30 runs) | met |
 | vout_noload | at most 1% | 0.279% | fast_hot | met |
-| settle_time | at most 50 us | 41.4 us | slow_cold, sample 6 | met |
-| undershoot | at most 200 mV | 124.5 mV | fast_hot, sample 3 | met |
-| overshoot | at most 200 mV | 162.9 mV | fast_hot, sample 3 | met |
+| settle_time | at most 50 us | 43.6 us | slow_cold, sample 1 | met |
+| undershoot | at most 200 mV | 126.0 mV | fast_hot, sample 3 | met |
+| overshoot | at most 200 mV | 163.4 mV | fast_hot, sample 3 | met |
 | phase_margin | at least 35 deg | 38.7 deg | tt, 1 uF, 10 uA, sample 3 | met (216 of 216 values) |
 | bias_startup | at most 10 us | 0.86 us | slow_cold | met |
-| line_regulation | at most 0.5% | 0.046% | slow_cold, sample 5 | met |
-| psrr | at least 40 dB | 44.2 dB | slow_cold, sample 2 | met |
-| iq | at most 40 uA | 29.7 uA | tt, sample 4 | met |
-| iq_stretch (stretch) | at most 20 uA | 29.7 uA | tt, sample 4 | missed, gates nothing |
-| undershoot_stretch (stretch) | at most 120 mV | 124.5 mV | fast_hot, sample 3 | missed, gates nothing |
-| model_agreement | at most 20% | 2.58% | fast_hot (model against extracted ota) | met |
+| line_regulation | at most 0.5% | 0.018% | tt, sample 5 | met |
+| psrr | at least 40 dB | 44.8 dB | slow_cold, sample 2 | met |
+| iq | at most 40 uA | 30.7 uA | tt, sample 4 | met |
+| iq_stretch (stretch) | at most 20 uA | 30.7 uA | tt, sample 4 | missed, gates nothing |
+| undershoot_stretch (stretch) | at most 120 mV | 126.0 mV | fast_hot, sample 3 | missed, gates nothing |
+| model_agreement | at most 20% | 1.46% | fast_hot (model against extracted ota) | met |
 | logic_bench | 0 failed cases | 0 | controller bench around the model | met |
 | logic_reset | 0 unknown outputs | 0 | reset test in Icarus | met |
 | flow_violations | 0 | 0 | routed controller, stock flow | met |
-| flow_setup_slow, flow_setup_fast | at least 0 ns | 149.16 ns, 149.66 ns | slow, fast Liberty, 5% derate | met |
-| flow_hold_slow, flow_hold_fast | at least 0 ns | 0.361 ns, 0.159 ns | slow, fast Liberty, 5% derate | met |
-| ring_1u_10u, ring_1n_200u, ring_30n_200u (own) | at most 0.35 | 0.294, 0.010, 0.140 | tt 1 uF 10 uA; slow_cold 1 nF and 30 nF, 200 uA | met |
+| flow_setup_slow, flow_setup_fast | at least 0 ns | 149.11 ns, 149.64 ns | slow, fast Liberty, 5% derate | met |
+| flow_hold_slow, flow_hold_fast | at least 0 ns | 0.374 ns, 0.165 ns | slow, fast Liberty, 5% derate | met |
+| ring_1u_10u, ring_1n_200u, ring_30n_200u (own) | at most 0.35 | 0.294, 0.010, 0.141 | tt 1 uF 10 uA; slow_cold 1 nF and 30 nF, 200 uA | met |
 | code_nominal (own) | 16 | 16 | tt | met |
-| trim_half_step (own) | at most 0.2% | 0.170% | tt | met |
-| noload_trim_error (own) | at most 1% | 0.093% | tt, no load | met |
-| board_peak (own) | at most 1.32 V | 1.230 V | slow_cold, 100 nF, 10 uA | met |
-| board_trim_error (own) | at most 1% | 0.395% | tt, 100 nF, 10 uA | met |
-| startup_peak (own) | at most 1.32 V | 1.238 V | tt | met |
-| vout_at_reset (own) | at least 1 V | 1.073 V | slow_cold | met |
+| trim_half_step (own) | at most 0.2% | 0.106% | tt | met |
+| noload_trim_error (own) | at most 1% | 0.035% | tt, no load | met |
+| board_peak (own) | at most 1.32 V | 1.233 V | slow_cold, 100 nF, 10 uA | met |
+| board_trim_error (own) | at most 1% | 0.312% | tt, 100 nF, 10 uA | met |
+| first_decision (own) | at most 0.1% | 0.083% | slow_cold | met |
+| startup_peak (own) | at most 1.32 V | 1.243 V | fast_hot | met |
+| vout_at_reset (own) | at least 1 V | 1.074 V | slow_cold | met |
 | trim_kept (own) | 1 | 1 | all 3 corners | met |
-| ramp_peak (own) | at most 1.32 V | 1.233 V | tt, 1 us ramp | met |
-| ramp_trim_error (own) | at most 1% | 0.283% | tt, 100 us ramp | met |
+| ramp_peak (own) | at most 1.32 V | 1.235 V | tt, 1 us ramp | met |
+| ramp_trim_error (own) | at most 1% | 0.208% | tt, 100 us ramp | met |
 | cmp_trip_up (own) | within 1 mV | +0.125 mV | tt | met |
 | cmp_trip_down (own) | within 1 mV | -0.125 mV | tt | met |
 | code_static (own) | 16 | 16 | tt | met |
 | code_monotonic (own) | no step down | 0 | tt | met |
 | fix_ratio (own) | within 0.05% | -0.0044% | tt | met |
-| model_undershoot (own) | at most 200 mV | 125.3 mV | fast_hot, model | met |
-| model_overshoot (own) | at most 200 mV | 170.7 mV | fast_hot, model | met |
-| drive_sink (own) | at least 200 uA | 8.75 uA | slow_cold | pending |
-| drive_source (own) | at least 200 uA | 7.29 uA | slow_cold | pending |
+| model_undershoot (own) | at most 200 mV | 125.6 mV | fast_hot, model | met |
+| model_overshoot (own) | at most 200 mV | 170.8 mV | fast_hot, model | met |
+| drive_sink (own) | at least 200 uA | 8.91 uA | slow_cold | pending |
+| drive_source (own) | at least 200 uA | 7.33 uA | slow_cold | pending |
 | ota_iq (own, amplifier alone, signoff/ota.toml) | at most 8 uA | 25.2 uA | tt | pending |
 
 The amplifier's layout passes the kit's DRC deck and LVS in the same run (signoff/ota.toml), and
 the four planted faults are caught: the cut bias start-up by bias_startup, the pass device's width
 short of a digit by the model's own undershoot row, the trim latches' load sense inverted by
-logic_bench, and the narrowed Metal3 track pitch by our rule script. Over the 30 start-up samples the trimmed error has a sigma of 0.09% to 0.17% by corner, and mean plus three
-sigma is at most 0.77%. The comparator's offset sigma over 30 seeds is 1.62 mV at tt and 1.97 mV at fast_hot
-(`make comparator_seeds`, schematic, not run again since the comparator did not change), over the
-1 mV it was sized for. The margin and crossover at every point of the grid are in the loop notes.
+logic_bench, and the narrowed Metal3 track pitch by our rule script. Over the 30 start-up samples the trimmed error has a sigma of 0.11% to 0.18% by corner, and mean plus three
+sigma is at most 0.81%. The comparator's offset sigma over 30 seeds is 1.62 mV at tt and 1.97 mV at fast_hot
+(`make comparator_seeds`, schematic, on the comparator before its preamp was kept biased; not run
+again on today's, whose preamp is biased during the strobes as before), over the 1 mV it was sized
+for. The margin and crossover at every point of the grid are in the loop notes.
 
 ## CI time
 
-Run I (commit 15e8b5b, 8 cores, signoff's default of 8 jobs) exited 0 in 28 min 52 s of wall time
-with 189 CPU-minutes (11,246 s user, 91 s system, from the shell's `time`), with nothing else on
-the machine. Commit c087e7d changes only the model's fixed tap and the documents, and run J's
-figures are run I's except logic_bench (one failed case, code_15, in run I). Run J ran pinned to 6
-cores beside the two-core run below and exited 0 in 37 min 59 s with 200 CPU-minutes. Both
-configurations ended SIGNOFF OPEN in both runs, with every failure in signoff/pending.
-A clean clone of 15e8b5b restricted to two cores (`taskset -c 0,1`) exited 0 in 1 h 36 min 58 s
-with 191 CPU-minutes, within CI's 120 minutes, while `make plots` and then run J ran on the other
-six cores for most of its first hour. The run of 12505bd took 1 h 43 min there.
+Run L (commit 3eee483, 8 cores, signoff's default of 8 jobs) exited 0 in 35 min 51 s of wall time
+with 212 CPU-minutes (12,635 s user, 108 s system, from the shell's `time`). `make plots` ran
+beside it on 2 pinned cores for its first 12 minutes, and a three-run `signoff sim` for its first
+5 minutes. Both configurations ended SIGNOFF OPEN, with every failure in signoff/pending. The
+two-core run was not repeated for commit 3eee483: the last one, a clean clone of 15e8b5b
+restricted to two cores (`taskset -c 0,1`), exited 0 in 1 h 36 min 58 s with 191 CPU-minutes
+while other runs used the other cores, and run L took 212 CPU-minutes on a busier machine, so a
+two-core run of it would come nearer CI's 120 minutes. The run of 12505bd took 1 h 43 min there.
 
 Every transient deck ends with `rusage all`, so each run prints its transient time points, which do
 not move with the machine's speed. The table gives, for each bench of signoff/ambro.toml, the runs,
-the sum of their wall times in run I (from each run deck to its log, 8 jobs at a time) and the sum
-of their time points, with run G's points for comparison. The loop and psrr benches are AC runs and
+the sum of their wall times in run L (from each run deck to its log, 8 jobs at a time) and the sum
+of their time points, with run I's points for comparison. The loop and psrr benches are AC runs and
 the divider bench an operating point, so they have none.
 
-| Bench | Runs | Seconds, run I | Transient time points, run I | Time points, run G |
+| Bench | Runs | Seconds, run L | Transient time points, run L | Time points, run I |
 |---|---|---|---|---|
-| startup | 37 | 4603 | 504,854 | 741,659 |
-| iq | 8 | 1669 | 233,457 | 233,578 |
-| vin_ramp | 4 | 876 | 130,633 | 130,507 |
-| line | 15 | 863 | 152,334 | 152,354 |
-| load_step | 15 | 820 | 152,490 | 152,473 |
-| loop | 216 | 561 | none | none |
-| trim_hold | 3 | 411 | 55,877 | 55,762 |
-| model (command) | 3 | 279 | 30,507 (its transistor load step) | 30,507 |
-| comparator | 2 | 197 | 207,417 | 207,417 |
-| code_sweep | 1 | 181 | 30,069 | 30,065 |
-| pm_ring | 3 | 99 | 19,973 | 19,980 |
-| flow (command) | 1 | 89 | none | none |
-| drive | 3 | 65 | 13,740 | 13,736 |
-| logic (command) | 1 | 64 | none | none |
-| psrr | 16 | 33 | none | none |
+| startup | 37 | 5884 | 498,012 | 504,854 |
+| iq | 8 | 1907 | 247,936 | 233,457 |
+| vin_ramp | 4 | 1142 | 138,323 | 130,633 |
+| load_step | 15 | 1051 | 152,294 | 152,490 |
+| line | 15 | 821 | 152,145 | 152,334 |
+| loop | 216 | 628 | none | none |
+| first_strobe | 3 | 570 | 73,323 | not built |
+| trim_hold | 3 | 545 | 61,693 | 55,877 |
+| model (command) | 3 | 222 | 30,458 (its transistor load step) | 30,507 |
+| code_sweep | 1 | 229 | 36,019 | 30,069 |
+| comparator | 2 | 131 | 109,037 | 207,417 |
+| pm_ring | 3 | 105 | 19,973 | 19,973 |
+| drive | 3 | 103 | 13,751 | 13,740 |
+| logic (command) | 1 | 80 | none | none |
+| flow (command) | 1 | 76 | none | none |
+| psrr | 16 | 34 | none | none |
 | bias | 3 | 8 | 15,817 | 15,817 |
 | divider | 3 | 1 | none | none |
 
-The spec group's transient runs took 1,547,168 time points against run G's 1,783,855, 13% fewer,
-though the startup bench has three more runs (the 100 nF case at each corner). Its clock-edge
-charge is now a 2 ns triangle on the clock's edges, scaled with vout, in place of the current of
-1 pF on the clock pin, whose 1 ns tail the solver followed at every edge (bench notes, Edge charge
-of the start-up decks as a triangle). The iq, trim_hold and vin_ramp decks keep the 1 pF, so they
-still hold about 115,000 of the points that run G added over run F (1,365,398). The startup bench
-is still the largest share of the wall time (42% of the spec group's runs).
+The spec group's transient runs took 1,548,781 time points against run I's 1,547,168. The
+comparator bench sweeps 5 mV either side of vref for its nominal rows (10 mV before), which took
+out 98,380 points; the new first_strobe bench, the 12 cycles more of wait in the iq, trim_hold and
+vin_ramp decks and the code sweep's shorter steps added about as many (bench notes, Comparator
+sweep span). Commit 3eee483 ran first_strobe to 300 us; the commit after it reads the settled level
+at 200 us, which takes at least 6,000 points out (bench notes, First strobe against its settled
+level). The startup bench is still the largest share of the wall time (43% of the spec group's
+runs).
 
 ## Use
 

@@ -169,12 +169,14 @@ comes, so the code stays at 16 with busy and the search sink on, as during the r
 charge stops with the clock.
 
 Both readings are averages over windows with no clock edge in them: the 200 ns before the strobe,
-as in the startup deck, and 299 to 300 us, long after the clock has stopped. The loop's error at
+as in the startup deck, and 199 to 200 us, long after the clock has stopped. The loop's error at
 the strobe is mostly cz still off the gate's level, which rz cz takes out with 28 us, and the fixed
 tap overshoots near 50 us on the way, so a reading at 100 us came out 0.05% to 0.08% lower than one
-at 300 us. In a copy whose clock stopped 0.3 us before the strobe, so that no strobe came, the
-shortfall read 0.053% (tt) and 0.068% (slow_cold) against the deck's 0.068% and 0.083%: the
-strobe's own kickback adds about 0.015%. A first version of the deck cut the strobe short within
+at 300 us, while one at 200 us lies within 0.003% of it at tt. In copies run to 300 us, one whose
+clock stopped 0.3 us before the strobe, so that no strobe came, read the shortfall as 0.053% (tt)
+and 0.068% (slow_cold) against 0.068% and 0.083% with the strobe: the strobe's own kickback adds
+about 0.015%. The CI run of commit 3eee483 read the deck to 300 us, 73,323 time points over the
+three corners; 200 us saves at least 2,000 a run (100 us at the 50 ns step limit). A first version of the deck cut the strobe short within
 nanoseconds and read the settled level at 99 to 100 us; its figures differ from these by up to
 0.08%.
 

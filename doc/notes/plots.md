@@ -9,21 +9,21 @@ installs it into a venv under build/plots/.
 
 ## Wall times
 
-The last `make plots`, on the circuits of commit fd458df in the working checkout, took 635 s for
+The last `make plots`, on the circuits of commit 3eee483 in the working checkout, took 721 s for
 its eight steps, pinned to 2 of the machine's 8 cores (`taskset -c 6,7`; the script used at most
 2), while the CI run of the same commit used the machine's cores. Each line is one step, as the
 script logs it in build/plots/times.txt.
 
 | Step | Seconds |
 |---|---|
-| `signoff sim` load_step at tt | 71 |
-| ngspice on the copy of the load_step deck | 62 |
-| `signoff sim` model at tt | 97 |
-| `signoff sim` loop at three corners, 72 points, `-j 2` | 126 |
-| `signoff sim` psrr at tt | 4 |
-| ngspice on the copy of the psrr deck | 2 |
-| `signoff sim` startup at tt, 1 mA | 152 |
-| ngspice on the copy of the startup deck | 117 |
+| `signoff sim` load_step at tt | 67 |
+| ngspice on the copy of the load_step deck | 66 |
+| `signoff sim` model at tt | 96 |
+| `signoff sim` loop at three corners, 72 points, `-j 2` | 156 |
+| `signoff sim` psrr at tt | 6 |
+| ngspice on the copy of the psrr deck | 4 |
+| `signoff sim` startup at tt, 1 mA | 168 |
+| ngspice on the copy of the startup deck | 155 |
 
 ## Figures of the plot runs
 
@@ -31,11 +31,11 @@ These runs hold nominal devices, so they differ from the CI run's worst cases wi
 
 | Plot run | Figure |
 |---|---|
-| load_step at tt | undershoot 104.2 mV, overshoot 135.8 mV |
-| model at tt | model: undershoot 103.9 mV, overshoot 148.9 mV; transistors: 104.2 mV and 135.8 mV |
-| loop at three corners, 72 points | no point below 35 degrees, lowest 39.46 degrees at tt with 1 uF and 10 uA |
+| load_step at tt | undershoot 104.2 mV, overshoot 136.5 mV |
+| model at tt | model: undershoot 103.9 mV, overshoot 148.9 mV; transistors: 104.2 mV and 136.5 mV |
+| loop at three corners, 72 points | no point below 35 degrees, lowest 39.44 degrees at tt with 1 uF and 10 uA |
 | psrr at tt | within 0.1 dB of the bench's own 10 kHz figure (the script's check) |
-| startup at tt, 1 mA | ready at 3.86 us, rst_n at 8.99 us, trim_done at 41.60 us, code 16, error 0.108% |
+| startup at tt, 1 mA | ready at 3.86 us, rst_n at 8.99 us, trim_done at 41.60 us, code 16, error 0.106% |
 
 ## Notes
 

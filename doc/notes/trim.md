@@ -120,9 +120,9 @@ The controller strobed bit 4 eight plus eight clock cycles after rst_n, while th
 bringing vout up to its level at code 16. On the circuits of commit 7f18cfa, bench first_strobe
 (start-up at 1 mA and 100 pF with the clock stopped at the first strobe, so the code stays at 16
 and vout settles there; `signoff sim`, nominal devices, extracted amplifier) reads the fixed tap at
-the first strobe 0.114% (tt), 0.229% (slow_cold) and 0.108% (fast_hot) short of its settled level,
-against the settling share of 0.1% in the plan's accuracy budget. vout itself was 0.83%, 1.43% and
-0.48% short. A chip whose settled fixed tap at code 16 lies above the trip by less than the
+the first strobe 0.181% (tt), 0.275% (slow_cold) and 0.141% (fast_hot) short of its settled level,
+against the settling share of 0.1% in the plan's accuracy budget. vout itself was 0.90%, 1.48% and
+0.52% short. A chip whose settled fixed tap at code 16 lies above the trip by less than the
 shortfall keeps bit 4, every later trial lies above the trip, and the search ends on code 16 with
 the preset error kept.
 
