@@ -73,8 +73,8 @@ benches slower and stopped the code sweep, so the spread one is kept (layout not
 
 ## Results
 
-Run L is `.ci/run` on a clean clone of commit 3eee483, with an empty HOME, on the machine's 8
-cores. Every figure below is from run L. Every bench that holds the error amplifier simulates its extracted
+Run M is `.ci/run` on a clean clone of commit e2d1694, with an empty HOME, on the machine's 8
+cores. Every figure below is from run M. Every bench that holds the error amplifier simulates its extracted
 layout; the other blocks are schematics with the kit's junction areas and estimated wire loads.
 Figures are the worst case over the row's corners and mismatch samples.
 
@@ -106,7 +106,7 @@ Figures are the worst case over the row's corners and mismatch samples.
 | noload_trim_error (own) | at most 1% | 0.035% | tt, no load | met |
 | board_peak (own) | at most 1.32 V | 1.233 V | slow_cold, 100 nF, 10 uA | met |
 | board_trim_error (own) | at most 1% | 0.312% | tt, 100 nF, 10 uA | met |
-| first_decision (own) | at most 0.1% | 0.083% | slow_cold | met |
+| first_decision (own) | at most 0.1% | 0.084% | slow_cold | met |
 | startup_peak (own) | at most 1.32 V | 1.243 V | fast_hot | met |
 | vout_at_reset (own) | at least 1 V | 1.074 V | slow_cold | met |
 | trim_kept (own) | 1 | 1 | all 3 corners | met |
@@ -134,49 +134,48 @@ for. The margin and crossover at every point of the grid are in the loop notes.
 
 ## CI time
 
-Run L (commit 3eee483, 8 cores, signoff's default of 8 jobs) exited 0 in 35 min 51 s of wall time
-with 212 CPU-minutes (12,635 s user, 108 s system, from the shell's `time`). `make plots` ran
-beside it on 2 pinned cores for its first 12 minutes, and a three-run `signoff sim` for its first
-5 minutes. Both configurations ended SIGNOFF OPEN, with every failure in signoff/pending. The
-two-core run was not repeated for commit 3eee483: the last one, a clean clone of 15e8b5b
-restricted to two cores (`taskset -c 0,1`), exited 0 in 1 h 36 min 58 s with 191 CPU-minutes
-while other runs used the other cores, and run L took 212 CPU-minutes on a busier machine, so a
-two-core run of it would come nearer CI's 120 minutes. The run of 12505bd took 1 h 43 min there.
+Run M (commit e2d1694, 8 cores, signoff's default of 8 jobs) exited 0 in 31 min 5 s of wall time
+with 198 CPU-minutes (11,786 s user, 98 s system, from the shell's `time`), with nothing else on
+the machine. Both configurations ended SIGNOFF OPEN, with every failure in signoff/pending. Its
+figures are those of run L (commit 3eee483, which read first_strobe's settled level at 300 us)
+except first_decision, 0.084% at slow_cold against 0.083%. Run L exited 0 in 35 min 51 s with 212
+CPU-minutes while `make plots` ran beside it. The two-core run was not repeated for these commits:
+the last one, a clean clone of 15e8b5b restricted to two cores (`taskset -c 0,1`), exited 0 in
+1 h 36 min 58 s with 191 CPU-minutes while other runs used the other cores, against run M's 198.
+The run of 12505bd took 1 h 43 min there.
 
 Every transient deck ends with `rusage all`, so each run prints its transient time points, which do
 not move with the machine's speed. The table gives, for each bench of signoff/ambro.toml, the runs,
-the sum of their wall times in run L (from each run deck to its log, 8 jobs at a time) and the sum
+the sum of their wall times in run M (from each run deck to its log, 8 jobs at a time) and the sum
 of their time points, with run I's points for comparison. The loop and psrr benches are AC runs and
 the divider bench an operating point, so they have none.
 
-| Bench | Runs | Seconds, run L | Transient time points, run L | Time points, run I |
+| Bench | Runs | Seconds, run M | Transient time points, run M | Time points, run I |
 |---|---|---|---|---|
-| startup | 37 | 5884 | 498,012 | 504,854 |
-| iq | 8 | 1907 | 247,936 | 233,457 |
-| vin_ramp | 4 | 1142 | 138,323 | 130,633 |
-| load_step | 15 | 1051 | 152,294 | 152,490 |
-| line | 15 | 821 | 152,145 | 152,334 |
-| loop | 216 | 628 | none | none |
-| first_strobe | 3 | 570 | 73,323 | not built |
-| trim_hold | 3 | 545 | 61,693 | 55,877 |
-| model (command) | 3 | 222 | 30,458 (its transistor load step) | 30,507 |
-| code_sweep | 1 | 229 | 36,019 | 30,069 |
-| comparator | 2 | 131 | 109,037 | 207,417 |
-| pm_ring | 3 | 105 | 19,973 | 19,973 |
-| drive | 3 | 103 | 13,751 | 13,740 |
-| logic (command) | 1 | 80 | none | none |
-| flow (command) | 1 | 76 | none | none |
-| psrr | 16 | 34 | none | none |
+| startup | 37 | 4331 | 498,012 | 504,854 |
+| iq | 8 | 1793 | 247,936 | 233,457 |
+| vin_ramp | 4 | 1109 | 138,323 | 130,633 |
+| line | 15 | 855 | 152,145 | 152,334 |
+| load_step | 15 | 812 | 152,294 | 152,490 |
+| loop | 216 | 531 | none | none |
+| trim_hold | 3 | 493 | 61,693 | 55,877 |
+| first_strobe | 3 | 366 | 52,923 | not built |
+| model (command) | 3 | 255 | 30,458 (its transistor load step) | 30,507 |
+| code_sweep | 1 | 247 | 36,019 | 30,069 |
+| comparator | 2 | 116 | 109,037 | 207,417 |
+| drive | 3 | 109 | 13,751 | 13,740 |
+| pm_ring | 3 | 108 | 19,973 | 19,973 |
+| logic (command) | 1 | 79 | none | none |
+| flow (command) | 1 | 77 | none | none |
+| psrr | 16 | 33 | none | none |
 | bias | 3 | 8 | 15,817 | 15,817 |
 | divider | 3 | 1 | none | none |
 
-The spec group's transient runs took 1,548,781 time points against run I's 1,547,168. The
+The spec group's transient runs took 1,528,381 time points against run I's 1,547,168. The
 comparator bench sweeps 5 mV either side of vref for its nominal rows (10 mV before), which took
-out 98,380 points; the new first_strobe bench, the 12 cycles more of wait in the iq, trim_hold and
-vin_ramp decks and the code sweep's shorter steps added about as many (bench notes, Comparator
-sweep span). Commit 3eee483 ran first_strobe to 300 us; the commit after it reads the settled level
-at 200 us, which takes at least 6,000 points out (bench notes, First strobe against its settled
-level). The startup bench is still the largest share of the wall time (43% of the spec group's
+out 98,380 points (bench notes, Comparator sweep span); the new first_strobe bench, the 12 cycles
+more of wait in the iq, trim_hold and vin_ramp decks and the code sweep's shorter steps added
+80,016. The startup bench is still the largest share of the wall time (38% of the spec group's
 runs).
 
 ## Use

@@ -176,7 +176,7 @@ at 300 us, while one at 200 us lies within 0.003% of it at tt. In copies run to 
 clock stopped 0.3 us before the strobe, so that no strobe came, read the shortfall as 0.053% (tt)
 and 0.068% (slow_cold) against 0.068% and 0.083% with the strobe: the strobe's own kickback adds
 about 0.015%. The CI run of commit 3eee483 read the deck to 300 us, 73,323 time points over the
-three corners; 200 us saves at least 2,000 a run (100 us at the 50 ns step limit). A first version of the deck cut the strobe short within
+three corners; to 200 us, the CI run of commit e2d1694 took 52,923. A first version of the deck cut the strobe short within
 nanoseconds and read the settled level at 99 to 100 us; its figures differ from these by up to
 0.08%.
 

@@ -176,7 +176,8 @@ time step at vref, with the hold's gate on vref and on vss alike; with the gate 
 ran. Keeping the preamp biased needs no new device, and the sweep runs.
 
 After the fix, bench first_strobe reads 0.068% (tt), 0.083% (slow_cold) and 0.060% (fast_hot) for
-the fixed tap, and 0.19%, 0.32% and 0.10% for vout (`signoff sim`, nominal devices). The startup
+the fixed tap, and 0.19%, 0.32% and 0.10% for vout (`signoff sim`, nominal devices, settled level
+read at 300 us); CI run M, which reads it at 200 us, gives 0.068%, 0.084% and 0.060%. The startup
 bench with nominal devices gives settle_us 40.55 us at tt, equal to done since the dip is gone,
 and a trim error of 0.106% on code 16.
 
