@@ -15,8 +15,6 @@ rref ref_src vref 10k
 * step that the solver rejects, sets the time behind the Icarus co-simulation,
 * which then stops with "time reversal".
 .param clock_start=100n clock_half=250n
-.csparam clock_start={clock_start}
-.csparam clock_half={clock_half}
 vclk clk_src 0 pulse(0 {vclk} {clock_start} 2n 2n {clock_half - 2n} {2 * clock_half})
 rslow slow_trim 0 10k
 
