@@ -38,15 +38,18 @@ StrongARM comparator, which sees a fixed tap against the 0.6 V reference, flips.
 
 ## Status
 
-This is the third cut, and every part of the specification is built. Every block of the plan is
-a hand-sized transistor netlist on the kit's sg13g2 devices, and the trim controller runs inside
-ngspice through d_cosim. The error amplifier is drawn (layout/ota.tcl, built by `make layout`). It
-passes the kit's DRC deck and LVS, our own rule script for LU.b and wide metal finds no violation,
-and the benches simulate its extracted layout (amplifier layout notes). The real-number model
-(model/ambro_model.sv) takes its parameters from block runs at each corner and is compared with
-the transistors on the load step (model notes). The controller has a self-checking bench around
-the model and a reset test in Icarus (logic notes), and goes through the kit's stock OpenROAD flow
-(flow/trim_ctrl.tcl, flow notes). The datasheet is doc/datasheet.md.
+This is the third cut, and every part of the specification is built. Every block of the plan is a
+hand-sized transistor netlist on the kit's sg13g2 devices, and the trim controller runs inside
+ngspice through d_cosim. The top level (spice/ambro.spice) loads the compiled controller as
+$ROOT/build/trim_ctrl, which only the sign-off runner expands: a plain ngspice run of it needs
+`make all` first and $ROOT replaced by the project's root. The error amplifier is drawn
+(layout/ota.tcl, built by `make layout`). It passes the kit's DRC deck and LVS, our own rule
+script for LU.b and wide metal finds no violation, and the benches simulate its extracted layout
+(amplifier layout notes). The real-number model (model/ambro_model.sv) takes its parameters from
+block runs at each corner and is compared with the transistors on the load step (model notes). The
+controller has a self-checking bench around the model and a reset test in Icarus (logic notes),
+and goes through the kit's stock OpenROAD flow (flow/trim_ctrl.tcl, flow notes). The datasheet is
+doc/datasheet.md.
 
 The third cut keeps the second cut's amplifier and changes the pass gate's network: 400 kOhm and
 70 pF from the gate to VIN, the capacitor switched onto the gate until vout is good (and for at

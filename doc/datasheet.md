@@ -5,8 +5,8 @@ AMBRO is the 1.2 V core regulator of an IHP SG13G2 microcontroller. It runs from
 slew-enhanced class-AB error amplifier. The amplifier's fast-transient and compensation loop is
 AC-coupled from vout through C1 and C2 into the sources of the amplifier's cascodes, so a load
 step is caught on chip with 100 pF and no board capacitor. At power-up a successive-approximation
-controller (rtl/trim_ctrl.sv, clocked from the clk pin) trims the output in 0.4% steps against a
-0.6 V reference, and then holds the code with the clock stopped.
+controller (rtl/trim_ctrl.sv, clocked from the clk pin) trims the output in nominal 0.4% steps
+against a 0.6 V reference, and then holds the code with the clock stopped.
 
 ## Pins
 
@@ -198,7 +198,12 @@ the pass gate at VIN, so vout stays at ground. The sequence after en rises:
 
 From rst_n to trim_done the search takes 66 cycles (33 us at 2 MHz), and 5146 cycles (2.57 ms)
 with slow_trim high. The code is held in the VIN-side latches, so clk can stop after trim_done
-(trim_kept). A higher code selects a lower tap of the divider and so a higher vout.
+(trim_kept). A higher code selects a lower tap of the divider and so a higher vout. Single steps
+range from 0.21% to 0.58% of the output, because the divider's generator rounds each tap to a whole
+ladder unit, 0.2% of the output: the steps from code 2 to 3 and from 8 to 9 are 0.57% and 0.58%,
+those from 24 to 25 and from 30 to 31 are 0.21%, and the others lie between 0.38% and 0.42%
+(the model bench's divider run in CI run M, schematic divider, the same to 0.002% at tt, slow_cold
+and fast_hot).
 
 The start-up plot run (tt, nominal devices, 1 mA, 100 pF, extracted ota) gives these instants
 after en rises at 1.05 us:
