@@ -273,7 +273,7 @@ devices and the extracted amplifier:
 |---|---|---|
 | none, low, 1 mA | 1.239 to 1.243 V | CI run M, row startup_peak, tt, slow_cold and fast_hot |
 | 100 nF, low, 10 uA | 1.203 to 1.233 V | CI run M, row board_peak, tt, slow_cold and fast_hot |
-| 1 uF, high, 10 uA and 20 mA | 1.210 to 1.254 V | start-up deck by hand to 300 us, tt, slow_cold and fast_hot |
+| 1 uF, high, 10 uA and 20 mA | 1.210 to 1.254 V | start-up deck run outside CI to 300 us, tt, slow_cold and fast_hot |
 | 1 uF, high, 1 mA | 1.240 V | `make slow_trim`, tt |
 | 1 uF, high, 10 uA | 1.241 V | `make slow_trim`, tt |
 
@@ -290,7 +290,7 @@ capacitor:
 
 | Board capacitor, slow_trim, load | Final code | Error after trim | Run |
 |---|---|---|---|
-| 10 nF, low, 10 uA | 16 | 0.03% | start-up deck by hand, tt |
+| 10 nF, low, 10 uA | 16 | 0.03% | start-up deck run outside CI, tt |
 | 100 nF, low, 10 uA | 15 at tt and fast_hot, 16 at slow_cold | 0.04% to 0.32% | CI run M, rows board_trim_error (tt) and board_peak (three corners) |
 | 1 uF, high, 1 mA | 16 | 0.188% | `make slow_trim`, tt |
 | 1 uF, high, 10 uA | 16 | 0.224% | `make slow_trim`, tt |

@@ -273,7 +273,7 @@ and drive_source stay pending. It is also what the attempt above lacked at no lo
 
 This attempt follows the architecture's section "Gate node (third cut)": the main path cut against
 C1 and C2 as in the attempt above, and a boost that adds current into the gate only for large errors.
-It added a stage, a loop and the pin ready, so the concrete circuit was reviewed by hand (design
+It added a stage, a loop and the pin ready, so the concrete circuit went to a design review (design
 review, Proposed third cut with slew enhancement). It was sized on the schematic before the review,
 and drawn and modelled while the review ran. It is not kept, because of review
 findings B1 and B2. The netlist and its benches stand in the history as the commit "Third-cut amplifier

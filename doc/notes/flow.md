@@ -87,7 +87,7 @@ register, behind a delay cell that the flow added.
 
 One whole bench run on 2 cores took 97 s of wall time and 138 s of CPU time (122 s user, 16 s
 system), measured with /usr/bin/time around `signoff sim` while the machine was shared with other
-runs. Detailed routing takes 46 s of it. A run by hand (`tclsh flow/trim_ctrl.tcl build/flow`)
+runs. Detailed routing takes 46 s of it. A direct run (`tclsh flow/trim_ctrl.tcl build/flow`)
 took 121 s of wall time and 172 s of CPU time.
 
 ## Traps met
@@ -99,8 +99,8 @@ took 121 s of wall time and 172 s of CPU time.
   sta_gated_clock_checks_enabled set, so the five figures do not cover it. On the run above,
   report_arrival at the gate (5% derate) shows the enable changing 0.18 ns after the falling
   clock reaches the gate at fast (250.29 ns against 250.11 ns) and 0.41 ns after at slow, and
-  settling about 250 ns before the next rising edge. Note that this margin is read by hand and
-  is not checked in CI.
+  settling about 250 ns before the next rising edge. This margin is read from that report alone
+  and is not checked in CI.
 - check_setup reports rst_n without an input delay (it has its max delay instead), and cmp_clk as
   an unconstrained output, because it carries the forwarded clock.
 - The clock tree builder treats the gate as a clock sink of its own and warns that the cmp_clk

@@ -6,7 +6,7 @@ benches/logic/trim_tb.sv runs the controller inside the real-number model of the
 benches/logic/reset_tb.sv drives the controller alone and looks for unknown outputs after reset.
 Both are the command bench `logic` of signoff/ambro.toml, which runs benches/logic/run.tcl and
 prints the figures of rows logic_bench (failures) and logic_reset (reset_unknown_outputs).
-`make logic` does the same by hand and leaves the logs in build/logic.
+`make logic` does the same outside signoff and leaves the logs in build/logic.
 
 ## Known answers
 

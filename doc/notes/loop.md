@@ -299,5 +299,5 @@ than their margins of about 40 degrees suggest, as the 20 mA point did above, be
 The three points were taken from the sizing run's table, where slow_cold with 1 nF and 200 uA read
 40.3 degrees and slow_cold with 3 nF and 10 uA 40.7. In run G the order of those two is reversed
 (40.97 and 40.76 degrees), so the third lowest point of run G's table, 3 nF and 10 uA, has no row.
-The bench at that point, run once by hand on commit 3cabad4 (slow_cold, extracted amplifier, nominal
+The bench at that point, run once outside CI on commit 3cabad4 (slow_cold, extracted amplifier, nominal
 devices, the same settle, window and step limit), read 0.136.

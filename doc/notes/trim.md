@@ -75,7 +75,7 @@ With a board capacitor and a light load, the trim ended far from 1.2 V. At tt wi
 and 10 uA, 100 nF on the board and slow_trim low gave a peak of 1.457 V, code 0 and 18.6% after
 trim (a copy of the startup deck with the board network, `signoff sim` with the extracted
 amplifier), and 1 uF with slow_trim high peaked at 1.417 V and still stood at 1.378 V 300 us in
-(the same deck run by hand). The controller's bench around the model reproduced the 1 uF case:
+(the same deck, run outside CI). The controller's bench around the model reproduced the 1 uF case:
 code 3. Every strobe read the overshoot, and each trial bit was cleared while it lasted.
 
 Cause: the tracking switch held cz (70 pF) on the gate until 2.8 us after good. A start-up into a
@@ -95,7 +95,7 @@ Fix, in the pass block:
 
 We also ran the design with no tracking at all. The 1 uF peak was 1.225 V, but at 100 pF and 1 mA
 the search ended on code 18 (first strobe 2.6% low), because cz then lags the gate by 0.7 V at
-good. Start-ups into 1 uF with the fix, by hand to 300 us (nominal devices, extracted amplifier):
+good. Start-ups into 1 uF with the fix, run outside CI to 300 us (nominal devices, extracted amplifier):
 
 | Corner, load | Peak | vout 300 us in |
 |---|---|---|
@@ -106,7 +106,7 @@ good. Start-ups into 1 uF with the fix, by hand to 300 us (nominal devices, extr
 | fast_hot, 10 uA | 1.254 V | 1.206 V |
 | fast_hot, no load | 1.254 V | 1.209 V |
 
-In the same hand runs (edge charge still through 1 pF on the clock pin) the 100 pF start-ups at
+In the same runs (edge charge still through 1 pF on the clock pin) the 100 pF start-ups at
 1 mA end on code 16 at the three corners, as before, and a restart with en low for 1 us at no load
 still ends on code 16. `make slow_trim` on the fixed circuit ends on code 16 with 1 uF at 1 mA
 (0.188%) and at 10 uA (0.224%). In CI run J the 100 nF case at 10 uA with slow_trim low peaks at
@@ -134,9 +134,9 @@ the loop's own error at fb, which still decayed at the first strobe.
 
 Cause, in three parts:
 
-- The wait. After rst_n the loop error decays with about 4 us at slow_cold (runs by hand of the
-  start-up deck with the controller held in its first wait). Eight cycles of wait and eight of
-  settling gave it 8 us.
+- The wait. After rst_n the loop error decays with about 4 us at slow_cold (runs of the
+  start-up deck outside CI, with the controller held in its first wait). Eight cycles of wait
+  and eight of settling gave it 8 us.
 - cz left below the gate's level. With 1 um devices the tracking switch's resistance at slow_cold
   (VIN 2.5 V, gate near 1.54 V) let cz trail the falling gate by 24 mV at good. From the release on,
   rz carried that step as a current that the amplifier had to supply, with the 28 us of rz cz. (The
@@ -161,8 +161,8 @@ pair's channels coupled VIN into the fixed tap, and through the ladder that canc
 loop's own supply ripple at 10 kHz. A first version of the fix held the tail node with a hold
 device (twice an input device, gate on vref, switched on by load low) instead. The CI run of commit
 fd458df, which had that hold and no capacitor, read 38.99 dB at slow_cold sample 2, 5 of 15 values
-under 40 dB (run K: 44.2 dB at worst). The psrr bench at slow_cold with nominal devices (run folder
-copies, `ngspice` by hand) read 43.59 dB with the hold's switch kept off, and 39.18 to 39.24 dB
+under 40 dB (run K: 44.2 dB at worst). The psrr bench at slow_cold with nominal devices (copies of the
+run folder, plain ngspice runs) read 43.59 dB with the hold's switch kept off, and 39.18 to 39.24 dB
 whenever the tail current flowed: through the hold, through the pair with its foot kept on, through
 the pair with its loads pulled down, or through a 1.4 MOhm resistor from the tail node with the
 hold off. With every gate of the comparator on an ideal 0.6 V it read 39.18 dB too. So 39.2 dB is
@@ -181,7 +181,7 @@ read at 300 us); CI run M, which reads it at 200 us, gives 0.068%, 0.084% and 0.
 bench with nominal devices gives settle_us 40.55 us at tt, equal to done since the dip is gone,
 and a trim error of 0.106% on code 16.
 
-Attempts on the way, in hand runs of the startup deck (nominal devices, extracted amplifier), read
+Attempts on the way, in runs of the startup deck outside CI (nominal devices, extracted amplifier), read
 against runs with the controller held in its first wait to 200 us, through windows that took in
 clock edges. The last row is the first version of the fix, with the tail hold:
 
